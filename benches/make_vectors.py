@@ -1,6 +1,6 @@
-"""Writes the input sources of the read and access benches.
+"""Writes the input sources of the read, access and sense benches.
 
-benches/read_vectors.sp and benches/access_vectors.sp come from here and from
+benches/read_vectors.sp, access_vectors.sp and sense_vectors.sp come from here and from
 the schedules in measure/pattern.py. Each input holds its cycle's value only
 from 0.3 ns before to 0.3 ns after the rising edge. Outside that window the
 addresses and enables are inverted and so is the data of a write, so the
@@ -56,6 +56,21 @@ def access_levels():
     return pins
 
 
+def sense_levels():
+    pins = {}
+    for cycle in pattern.sense_cycles():
+        read_row = cycle["read"][0] if cycle["read"] else 0
+        write_row, data = cycle["write"] if cycle["write"] else (0, 0)
+        re = int(cycle["read"] is not None)
+        we = int(cycle["write"] is not None)
+        pins.setdefault("RE", []).append((re, 1 - re))
+        pins.setdefault("WE", []).append((we, 1 - we))
+        address(pins, "RA", read_row, True)
+        address(pins, "WA", write_row, True)
+        pins.setdefault("D", []).append((data, 1 - data))
+    return pins
+
+
 def pwl(values):
     points = [(0.0, values[0][1])]
     for index, (valid, outside) in enumerate(values):
@@ -83,6 +98,7 @@ def write(name, pins, stop_ns):
 def main():
     write("read_vectors.sp", read_levels(), pattern.stop_ns())
     write("access_vectors.sp", access_levels(), pattern.access_stop_ns())
+    write("sense_vectors.sp", sense_levels(), pattern.sense_stop_ns())
 
 
 if __name__ == "__main__":

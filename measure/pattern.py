@@ -78,3 +78,28 @@ def access_timed_cycles():
 
 def access_stop_ns():
     return edge_ns(len(access_cycles())) + 1.0
+
+
+SENSE_PROBE_CYCLE = 1
+SENSE_ONE_CYCLE = 17
+SENSE_ZERO_CYCLE = 18
+
+
+def sense_cycles():
+    """Sense bench: row 0 holds 1, then the forced-level probe of its bitline,
+    then every other row is written 0 and rows 0 and 1 are read while row 5
+    is written with the data opposite to the word read."""
+    schedule = [{"write": (0, 1), "read": None}, {"write": None, "read": (0, 1)}]
+    for row in range(1, ROWS):
+        schedule.append({"write": (row, 0), "read": None})
+    schedule.append({"write": (5, 0), "read": (0, 1)})
+    schedule.append({"write": (5, 1), "read": (1, 0)})
+    return schedule
+
+
+def sense_probe_stop_ns():
+    return edge_ns(SENSE_PROBE_CYCLE + 1)
+
+
+def sense_stop_ns():
+    return edge_ns(len(sense_cycles())) + 1.0
