@@ -59,15 +59,8 @@ def access_levels():
 def sense_levels():
     pins = {}
     for cycle in pattern.sense_cycles():
-        read_row = cycle["read"][0] if cycle["read"] else 0
-        write_row, data = cycle["write"] if cycle["write"] else (0, 0)
-        re = int(cycle["read"] is not None)
-        we = int(cycle["write"] is not None)
-        pins.setdefault("RE", []).append((re, 1 - re))
-        pins.setdefault("WE", []).append((we, 1 - we))
-        address(pins, "RA", read_row, True)
-        address(pins, "WA", write_row, True)
-        pins.setdefault("D", []).append((data, 1 - data))
+        pins.setdefault("RE", []).append((1, 0))
+        address(pins, "RA", cycle["read"][0], True)
     return pins
 
 

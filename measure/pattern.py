@@ -80,25 +80,19 @@ def access_stop_ns():
     return edge_ns(len(access_cycles())) + 1.0
 
 
-SENSE_PROBE_CYCLE = 1
-SENSE_ONE_CYCLE = 17
-SENSE_ZERO_CYCLE = 18
+SENSE_ONE_CYCLE = 0
+SENSE_ZERO_CYCLE = 1
+SENSE_PROBE_CYCLES = list(range(2, 10))
 
 
 def sense_cycles():
-    """Sense bench: row 0 holds 1, then the forced-level probe of its bitline,
-    then every other row is written 0 and rows 0 and 1 are read while row 5
-    is written with the data opposite to the word read."""
-    schedule = [{"write": (0, 1), "read": None}, {"write": None, "read": (0, 1)}]
-    for row in range(1, ROWS):
-        schedule.append({"write": (row, 0), "read": None})
-    schedule.append({"write": (5, 0), "read": (0, 1)})
-    schedule.append({"write": (5, 1), "read": (1, 0)})
-    return schedule
+    """Sense bench: row 0 holds 1 and rows 1 to 15 hold 0 from the start.
 
-
-def sense_probe_stop_ns():
-    return edge_ns(SENSE_PROBE_CYCLE + 1)
+    Rows 0 and 1 are read, then row 0 is read eight more times with its
+    bitline forced to a stepped level until just after the precharge lets go.
+    """
+    reads = [(0, 1), (1, 0)] + [(0, 1)] * len(SENSE_PROBE_CYCLES)
+    return [{"write": None, "read": read} for read in reads]
 
 
 def sense_stop_ns():

@@ -1,8 +1,5 @@
 """Sense bench figures: bitline margin to the comparator's own trip point."""
 
-import glob
-import os
-
 from measure import pattern, waves
 
 
@@ -23,25 +20,25 @@ def decision(data, cycle):
     return waves.value_at(time, waves.signal(data, "v(q)"), at) > half
 
 
-def trip_point(probes):
+def trip_point(runs):
     """Midpoint between the highest level read as 0 and the lowest read as 1."""
     zeros, ones = [], []
-    for data in probes:
-        level, _ = at_strobe(data, pattern.SENSE_PROBE_CYCLE, "v(rbl)")
-        (ones if decision(data, pattern.SENSE_PROBE_CYCLE) else zeros).append((level, data))
+    for data in runs:
+        for cycle in pattern.SENSE_PROBE_CYCLES:
+            level, _ = at_strobe(data, cycle, "v(rbl)")
+            (ones if decision(data, cycle) else zeros).append((level, data, cycle))
     if not zeros or not ones:
         raise waves.MeasureError("the probes do not bracket the trip point")
-    below, below_data = max(zeros, key=lambda item: item[0])
-    above, above_data = min(ones, key=lambda item: item[0])
-    if below >= above:
-        raise waves.MeasureError(f"probe decisions are not monotonic ({below:.4f} V read 0, {above:.4f} V read 1)")
-    return (below + above) / 2, above_data
+    below = max(zeros, key=lambda item: item[0])
+    above = min(ones, key=lambda item: item[0])
+    if below[0] >= above[0]:
+        raise waves.MeasureError(f"probe decisions are not monotonic ({below[0]:.4f} V read 0, {above[0]:.4f} V read 1)")
+    return (below[0] + above[0]) / 2, above[1], above[2]
 
 
-def kick(data):
+def kick(data, cycle):
     """Change of bitline and sampled reference across the decision."""
     time = waves.signal(data, "time")
-    cycle = pattern.SENSE_PROBE_CYCLE
     rbl_before, strobe = at_strobe(data, cycle, "v(rbl)")
     ref_before, _ = at_strobe(data, cycle, "v(xcol.xcmp.ref_sample)")
     after = strobe + 0.4e-9
@@ -53,27 +50,31 @@ def kick(data):
 def measure_sense(main, probes):
     if not decision(main, pattern.SENSE_ONE_CYCLE) or decision(main, pattern.SENSE_ZERO_CYCLE):
         raise waves.MeasureError("the reads of 1 and 0 gave wrong data")
+    trip, bracket, cycle = trip_point(probes)
+    reference, _ = at_strobe(bracket, cycle, "v(xcol.xcmp.ref_sample)")
+    offset = trip - reference
+
+    # each read is judged against the reference it sampled, moved by the offset
     one, _ = at_strobe(main, pattern.SENSE_ONE_CYCLE, "v(rbl)")
+    one_reference, _ = at_strobe(main, pattern.SENSE_ONE_CYCLE, "v(xcol.xcmp.ref_sample)")
     zero, _ = at_strobe(main, pattern.SENSE_ZERO_CYCLE, "v(rbl)")
-    trip, bracket = trip_point(probes)
-    reference, _ = at_strobe(bracket, pattern.SENSE_PROBE_CYCLE, "v(xcol.xcmp.ref_sample)")
-    rbl_kick, ref_kick = kick(bracket)
+    zero_reference, _ = at_strobe(main, pattern.SENSE_ZERO_CYCLE, "v(xcol.xcmp.ref_sample)")
+    one_margin = one - (one_reference + offset)
+    zero_margin = (zero_reference + offset) - zero
+    rbl_kick, ref_kick = kick(bracket, cycle)
     return {
-        "margin_mv": min(one - trip, trip - zero) * 1e3,
-        "one_mv": (one - trip) * 1e3,
-        "zero_mv": (trip - zero) * 1e3,
-        "offset_mv": (trip - reference) * 1e3,
+        "margin_mv": min(one_margin, zero_margin) * 1e3,
+        "one_mv": one_margin * 1e3,
+        "zero_mv": zero_margin * 1e3,
+        "offset_mv": offset * 1e3,
         "kick_mv": (rbl_kick - ref_kick) * 1e3,
         "rbl_kick_mv": rbl_kick * 1e3,
     }
 
 
 def measure():
-    folder = os.environ.get("SIGNOFF_DIR", "")
-    names = sorted(glob.glob(os.path.join(folder, "sense_probe_*.txt")))
-    if len(names) < 2:
-        raise waves.MeasureError("fewer than two trip probes")
-    return measure_sense(waves.run_file("sense_main.txt"), [waves.load(name) for name in names])
+    coarse = waves.run_file("sense_coarse.txt")
+    return measure_sense(coarse, [coarse, waves.run_file("sense_fine.txt")])
 
 
 if __name__ == "__main__":

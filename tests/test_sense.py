@@ -27,56 +27,60 @@ def waveform(stop_ns, levels, outputs, kick=0.0, reference=0.9):
             "v(strobe)": strobe, "v(q)": q, "v(ref)": ref, "v(xcol.xcmp.ref_sample)": ref}
 
 
-def main_run(one=1.15, zero=0.5):
-    return waveform(pattern.sense_stop_ns(),
-                    {pattern.SENSE_ONE_CYCLE: one, pattern.SENSE_ZERO_CYCLE: zero},
-                    {pattern.SENSE_ONE_CYCLE: 1, pattern.SENSE_ZERO_CYCLE: 0})
+def run(probe_levels=(), probe_bits=(), one=1.15, zero=0.5, kick=0.0):
+    """Reads of 1 and 0, then probe reads at the given levels."""
+    levels = {pattern.SENSE_ONE_CYCLE: one, pattern.SENSE_ZERO_CYCLE: zero}
+    outputs = {pattern.SENSE_ONE_CYCLE: 1, pattern.SENSE_ZERO_CYCLE: 0}
+    for cycle, level, bit in zip(pattern.SENSE_PROBE_CYCLES, probe_levels, probe_bits):
+        levels[cycle] = level
+        outputs[cycle] = bit
+    return waveform(pattern.sense_stop_ns(), levels, outputs, kick=kick)
 
 
-def probe(level, bit, kick=0.0):
-    return waveform(pattern.sense_probe_stop_ns(), {pattern.SENSE_PROBE_CYCLE: level},
-                    {pattern.SENSE_PROBE_CYCLE: bit}, kick=kick)
-
-
-def probes():
-    return [probe(0.88, 0), probe(0.92, 1), probe(0.90, 0), probe(0.95, 1)]
+COARSE = ([0.82, 0.85, 0.88, 0.91, 0.94, 0.97, 1.00, 1.03], [0, 0, 0, 1, 1, 1, 1, 1])
+FINE = ([0.88, 0.885, 0.89, 0.895, 0.90, 0.905, 0.91, 0.915], [0, 0, 0, 0, 0, 1, 1, 1])
 
 
 def test_known_margin_and_offset():
-    figures = sense.measure_sense(main_run(), probes())
-    assert figures["margin_mv"] == pytest.approx(240.0, abs=1.0)
-    assert figures["offset_mv"] == pytest.approx(10.0, abs=1.0)
+    coarse = run(*COARSE)
+    figures = sense.measure_sense(coarse, [coarse, run(*FINE)])
+    # trip midway between 0.900 and 0.905, reference 0.9
+    assert figures["offset_mv"] == pytest.approx(2.5, abs=0.5)
+    assert figures["margin_mv"] == pytest.approx(1150 - 902.5, abs=1.0)
+    assert figures["zero_mv"] == pytest.approx(902.5 - 500, abs=1.0)
 
 
 def test_worse_side_is_taken_in_either_order():
-    low_zero = sense.measure_sense(main_run(zero=0.8), probes())
-    assert low_zero["margin_mv"] == pytest.approx(110.0, abs=1.0)
-    low_one = sense.measure_sense(main_run(one=0.99), probes())
-    assert low_one["margin_mv"] == pytest.approx(80.0, abs=1.0)
+    coarse = run(*COARSE, zero=0.8)
+    assert sense.measure_sense(coarse, [coarse])["margin_mv"] == pytest.approx(95.0, abs=1.0)
+    coarse = run(*COARSE, one=0.99)
+    assert sense.measure_sense(coarse, [coarse])["margin_mv"] == pytest.approx(95.0, abs=1.0)
 
 
 def test_kick_sign():
-    bracket = [probe(0.90, 0, kick=-0.02), probe(0.92, 1, kick=-0.02)]
-    figures = sense.measure_sense(main_run(), bracket)
+    coarse = run(*COARSE, kick=-0.02)
+    figures = sense.measure_sense(coarse, [coarse])
     assert figures["rbl_kick_mv"] == pytest.approx(-20.0, abs=1.0)
     assert figures["kick_mv"] == pytest.approx(-20.0, abs=1.0)
 
 
 def test_probes_that_do_not_bracket_fail():
+    coarse = run(COARSE[0], [0] * 8)
     with pytest.raises(waves.MeasureError):
-        sense.measure_sense(main_run(), [probe(0.88, 0), probe(0.90, 0)])
+        sense.measure_sense(coarse, [coarse])
 
 
 def test_non_monotonic_probes_fail():
+    coarse = run(COARSE[0], [0, 0, 1, 0, 1, 1, 1, 1])
     with pytest.raises(waves.MeasureError):
-        sense.measure_sense(main_run(), [probe(0.92, 0), probe(0.90, 1)])
+        sense.measure_sense(coarse, [coarse])
 
 
 def test_wrong_read_fails():
-    bad = main_run()
+    bad = run(*COARSE)
     bad["v(q)"] = np.zeros_like(bad["v(q)"])
     with pytest.raises(waves.MeasureError):
-        sense.measure_sense(bad, probes())
+        sense.measure_sense(bad, [bad])
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):
