@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry gives what failed, where it was seen, its cause and its fix.
+
+Input latches closed after the hold time
+----------------------------------------
+
+A scratch run of the control and one decoder at ss_cold (1.08 V, -40 C)
+showed the latch enable falling 0.47 ns after CLK, later than the 0.3 ns hold
+time, so an input changing at the hold time could be captured. The enable came
+from a minimum NAND driving a wide inverter and 80 fF of latch gates. The NAND
+and its driver were widened, with the driver's NMOS as wide as its PMOS, which
+brought the fall to 0.27 ns, and every latch input now passes through an
+inverter pair that delays it by about 0.1 ns. The read and access benches
+change every input 0.3 ns after each edge.
+
+Precharge enable of the wrong polarity
+--------------------------------------
+
+The first control netlist drove PCHB from RPH through three inversions, which
+would have left the precharge on during the read phase. It was found while the
+netlist was read against the timing, before simulation, and the chain is now
+two inverters.
+
+Read bench too slow for CI
+--------------------------
+
+The first read bench ran with a 10 ps print step, which ngspice also takes as
+its largest time step, and Gear at a relative tolerance of 1e-4. A 15 ns piece
+of it took 2 minutes, so the 251 ns run would have taken over half an hour a
+corner. With a 100 ps step and trapezoidal integration at 1e-3 the whole run
+takes 12.5 CPU minutes at tt. Gear at 1e-3 stopped with a time step too small
+in a bench driver during the supply ramp.
+
+Sense bench probes that never reached their level
+-------------------------------------------------
+
+The first sense bench forced the bitline through a 2 um transmission gate
+while the precharge was on, then let go at the same moment as the precharge.
+The precharge held the bitline about 60 mV above the forced level, and the
+probes never bracketed the trip point. The switch is now 4 um and opens about
+0.25 ns after the precharge lets go. A control-section `option` line was also
+lost at each `reset`, so the trapezoidal setting is a `.option` card.
+
+Reference too slow to settle after a REFSEL step
+------------------------------------------------
+
+With a plain ladder, 1 pF of MOS decoupling and no help on the step, REF took
+39.6 ns at tt and 45.4 ns at ss_cold to come within 1 mV of a new tap. The
+time constant is about (4.65 kOhm tap + 0.7 kOhm switch) x (1.05 pF + 0.5 pF of
+sampling capacitors), about 9 ns, and 180 mV to 1 mV takes 5.2 of them, while
+the current and tap-impedance budgets leave the string only 6% of room. Two
+step-boost capacitors from REF to buffered copies of the select lines now move
+REF most of a tap at the select edge, and the string settles the last 8 mV.
+
+Boost error over corners with MOS decoupling
+--------------------------------------------
+
+The MIM boost capacitors follow the capacitor corner and the MOS decoupling
+followed the process corner, so the boost landed between -22 and +8 mV from
+the tap. The decoupling is now cap_cmim too, 1.0 pF at bcs, and the boost
+capacitors were retuned to 10.2 um.
+
+Reference mux too resistive at VLO
+----------------------------------
+
+At 1.08 V the mux NMOS has 0.36 V of gate drive at VLO, so a 4 um PMOS alone
+gave 2.8 kOhm at ss_cold. The PMOS is now 16 um, about 0.7 kOhm.
+
+Settle measurement errors
+-------------------------
+
+Sampling REF on the PCHB edge picked up about 2 mV of gate feedthrough, and
+stepping REFSEL at 40 ns started the fall from a reference still 8 mV low. The
+bench samples 0.2 ns before the edge and starts its clock at 80 ns.
