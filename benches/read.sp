@@ -38,7 +38,9 @@ CQ15 q15 0 15f
 * trapezoidal at 1e-3 runs three times faster than gear at 1e-4 on the whole
 * macro, and this bench judges logic levels and edges only
 .option method=trap reltol=1e-3
-.tran 100p {tstop}
+* every supply starts at 0 V, so all-zero nodes are the true start; the
+* operating point of the whole macro at ss_cold took longer than the run
+.tran 100p {tstop} uic
 .control
 save v(clk) v(vddm) i(vddm) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run

@@ -62,8 +62,8 @@ xfp2 gate_b pchb_d5 vdrv vdrv sg13_lv_pmos w=1u l=0.13u
 xfn1 gate_b force gate_n1 0 sg13_lv_nmos w=1u l=0.13u
 xfn2 gate_n1 pchb_d5 0 0 sg13_lv_nmos w=1u l=0.13u
 XGB gate_b gate vdrv 0 tb_inv
-xsn level gate rbl 0 sg13_lv_nmos w=4u l=0.13u
-xsp level gate_b rbl vdrv sg13_lv_pmos w=4u l=0.13u
+xsn level gate rbl 0 sg13_lv_nmos w=2u l=0.13u
+xsp level gate_b rbl vdrv sg13_lv_pmos w=2u l=0.13u
 
 * the other 15 columns as gate loads on each read wordline
 .subckt tb_wordline_load rwl vss

@@ -39,8 +39,9 @@ Sense bench probes that never reached their level
 The first sense bench forced the bitline through a 2 um transmission gate
 while the precharge was on, then let go at the same moment as the precharge.
 The precharge held the bitline about 60 mV above the forced level, and the
-probes never bracketed the trip point. The switch is now 4 um and opens about
-0.25 ns after the precharge lets go. A control-section `option` line was also
+probes never bracketed the trip point. The switch now opens about 0.25 ns
+after the precharge lets go, which leaves it time to pull the bitline to the
+level, and stays 2 um wide so that its junctions add little to the bitline. A control-section `option` line was also
 lost at each `reset`, so the trapezoidal setting is a `.option` card.
 
 Reference too slow to settle after a REFSEL step
@@ -74,3 +75,12 @@ Settle measurement errors
 Sampling REF on the PCHB edge picked up about 2 mV of gate feedthrough, and
 stepping REFSEL at 40 ns started the fall from a reference still 8 mV low. The
 bench samples 0.2 ns before the edge and starts its clock at 80 ns.
+
+Operating point of the whole macro at ss_cold
+---------------------------------------------
+
+The read bench at ss_cold did not finish within signoff's 40 minutes. A piece
+of it showed that ngspice spent minutes in the operating point before the
+first time step, although every supply starts at 0 V, where the answer is all
+nodes at zero. The read and access benches now start the transient with `uic`,
+which takes that state directly: 8 ns of the macro at ss_cold then took 28 s.
