@@ -102,7 +102,11 @@ to 0.3 ns after each edge. Run: ``signoff sim signoff/esswin.toml read
      - 0.85
      - 5.13
 
-Read energy is judged at tt only, where it is 3% inside the limit. It counts
+These figures are from ``signoff sim`` runs made while the comparator and the
+ladder were still changing. The CI run of ``signoff run`` on the present
+blocks gave 512 bits at every corner, 1.74 ns worst access in the access bench
+(ss_cold) and 4.47 pJ per read at tt, over the 4 pJ limit. The read energy
+row stands unmet in ``signoff/pending``. The energy counts
 the macro's whole supply over the final read-only cycles, with the read
 address inverted outside its setup and hold window, so it includes the input
 latches toggling twice a cycle and the ladder's 62 uA.
@@ -127,6 +131,12 @@ signoff/esswin.toml access --corner C``.
      - 1.48
    * - fs_hot
      - 1.51
+
+In the CI run the sense row at ss_cold over 40 samples was measured in 20
+samples only, with margins of 288 to 341 mV (mean 315 mV, sigma 11.8 mV). In
+17 samples the probes' decisions were not in order of the bitline-to-reference
+difference at the strobe, and in 3 the operating point failed, so the row
+stands in ``signoff/pending``.
 
 Sense bench: rows 0 (1) and 1 (0) are read, then row 0 is read eight times
 with its bitline forced to stepped levels through a switch that opens after

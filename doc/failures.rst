@@ -84,3 +84,21 @@ of it showed that ngspice spent minutes in the operating point before the
 first time step, although every supply starts at 0 V, where the answer is all
 nodes at zero. The read and access benches now start the transient with `uic`,
 which takes that state directly: 8 ns of the macro at ss_cold then took 28 s.
+
+Read energy over the limit
+--------------------------
+
+The read bench gave 3.88 pJ a read at tt with the first comparator and ladder,
+and 4.47 pJ in the CI run with their present form, against a limit of 4 pJ.
+The cause has not been split by block yet. The row stands unmet in the
+pending list.
+
+Sense probes out of order under mismatch
+----------------------------------------
+
+In the CI run, 17 of 40 samples at ss_cold gave probe decisions out of order of
+the forced level, although each sample has one fixed offset. Placing each
+probe by the bitline less the sampled reference, rather than by the bitline
+alone, did not bring them into order when the measurement was rerun on the
+same waveforms. Three more samples failed in the operating point of the `.ic`
+start. The cause is open, and the row stands in the pending list.

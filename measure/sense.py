@@ -21,19 +21,32 @@ def decision(data, cycle):
 
 
 def trip_point(runs):
-    """Midpoint between the highest level read as 0 and the lowest read as 1."""
-    zeros, ones = [], []
+    """Bitline less sampled reference at the trip point, from the narrowest
+    bracket that one run's probes give.
+
+    The decision rests on the difference at the strobe, so each probe is placed
+    by it: the sampled reference moves by a few mV from cycle to cycle with the
+    kicks of earlier decisions, which would put absolute levels out of order.
+    """
+    best = None
     for data in runs:
+        zeros, ones = [], []
         for cycle in pattern.SENSE_PROBE_CYCLES:
             level, _ = at_strobe(data, cycle, "v(rbl)")
-            (ones if decision(data, cycle) else zeros).append((level, data, cycle))
-    if not zeros or not ones:
-        raise waves.MeasureError("the probes do not bracket the trip point")
-    below = max(zeros, key=lambda item: item[0])
-    above = min(ones, key=lambda item: item[0])
-    if below[0] >= above[0]:
-        raise waves.MeasureError(f"probe decisions are not monotonic ({below[0]:.4f} V read 0, {above[0]:.4f} V read 1)")
-    return (below[0] + above[0]) / 2, above[1], above[2]
+            level -= at_strobe(data, cycle, "v(xcol.xcmp.ref_sample)")[0]
+            (ones if decision(data, cycle) else zeros).append((level, cycle))
+        if not zeros or not ones:
+            continue
+        below = max(zeros)
+        above = min(ones)
+        if below[0] >= above[0]:
+            continue
+        if best is None or above[0] - below[0] < best[1][0] - best[0][0]:
+            best = (below, above, data)
+    if best is None:
+        raise waves.MeasureError("no run's probes bracket the trip point in order")
+    below, above, data = best
+    return (below[0] + above[0]) / 2, data, above[1]
 
 
 def kick(data, cycle):
@@ -50,9 +63,7 @@ def kick(data, cycle):
 def measure_sense(main, probes):
     if not decision(main, pattern.SENSE_ONE_CYCLE) or decision(main, pattern.SENSE_ZERO_CYCLE):
         raise waves.MeasureError("the reads of 1 and 0 gave wrong data")
-    trip, bracket, cycle = trip_point(probes)
-    reference, _ = at_strobe(bracket, cycle, "v(xcol.xcmp.ref_sample)")
-    offset = trip - reference
+    offset, bracket, cycle = trip_point(probes)
 
     # each read is judged against the reference it sampled, moved by the offset
     one, _ = at_strobe(main, pattern.SENSE_ONE_CYCLE, "v(rbl)")

@@ -70,6 +70,14 @@ def test_probes_that_do_not_bracket_fail():
         sense.measure_sense(coarse, [coarse])
 
 
+def test_narrower_bracket_of_two_runs_is_taken():
+    coarse = run(*COARSE)
+    fine = run([0.895, 0.8975, 0.9, 0.9025, 0.905, 0.9075, 0.91, 0.9125], [0, 0, 1, 1, 1, 1, 1, 1])
+    # the runs disagree by 5 mV; each is bracketed on its own
+    assert sense.measure_sense(coarse, [coarse, fine])["offset_mv"] == pytest.approx(-1.25, abs=0.1)
+    assert sense.measure_sense(coarse, [fine, coarse])["offset_mv"] == pytest.approx(-1.25, abs=0.1)
+
+
 def test_non_monotonic_probes_fail():
     coarse = run(COARSE[0], [0, 0, 1, 0, 1, 1, 1, 1])
     with pytest.raises(waves.MeasureError):

@@ -23,18 +23,20 @@ Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet), each from `signoff sim signoff/esswin.toml BENCH --corner C` or from the CI run of `signoff run`, as the datasheet says for each. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Figures come from the schematic (no block is drawn yet), from one run of `signoff run signoff/esswin.toml` through `.ci/run` on a clean clone (27.7 minutes, 181 CPU-minutes on 8 cores), except the hysteresis figures, which are from `signoff sim signoff/esswin.toml hysteresis --corner C`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Checkerboard and inverse, whole macro (function_typical, checkerboard) | 512 bits | 512 bits | every corner | met |
-| Read access (access_time) | at most 4.0 ns | 1.87 ns | ss_cold | met on the schematic, extracted column not drawn |
-| Read energy (read_energy) | at most 4 pJ | 3.88 pJ | tt | met |
-| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | see datasheet | ss_cold, 40 samples | see datasheet |
+| Read access (access_time) | at most 4.0 ns | 1.74 ns | ss_cold | met on the schematic, extracted column not drawn |
+| Read energy (read_energy) | at most 4 pJ | 4.47 pJ | tt | unmet, pending |
+| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 280 mV on 20 of 40 samples | ss_cold | not measured in every sample, pending |
 | Hold margin, mean - 4 sigma | at least 150 mV | 357 mV | ff_hot, 40 samples | met |
 | Write margin, mean - 4 sigma | at least 100 mV | 202 mV | ss_cold, 40 samples | met |
-| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | see datasheet | every corner | see datasheet |
-| Window results (window, window_mismatch) | 64 | see datasheet | every corner, 40 samples at ss_cold | see datasheet |
+| Write-port margin (own row) | above 0 mV | 178 mV | fs_hot | met |
+| REF settling (own row) | at most 40 ns | 24.5 ns | ff_hot | met |
+| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 21.8 to 24.2 mV | tt, ff_hot, sf_cold, fs_hot | no figure at ss_cold, pending |
+| Window results (window, window_mismatch) | 64 | | | bench not finished, pending |
 | Model agreement, vmin, sequencer | | | | not built, listed in `signoff/pending` |
 
 ## Sign-off
