@@ -23,7 +23,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet), from one run of `signoff run signoff/esswin.toml` through `.ci/run` on a clean clone (27.7 minutes, 181 CPU-minutes on 8 cores), except the hysteresis figures, which are from `signoff sim signoff/esswin.toml hysteresis --corner C`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Figures come from the schematic (no block is drawn yet), from one run of `signoff run signoff/esswin.toml` through `.ci/run` on a clean clone (21.9 minutes, 160 CPU-minutes on 8 cores, last line SIGNOFF OPEN), except the hysteresis figures, which are from `signoff sim signoff/esswin.toml hysteresis --corner C`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
