@@ -3,67 +3,74 @@ esswin sense bench: bitline levels at strobe against the comparator's own trip p
 .include $ROOT/spice/esswin_column.sp
 .include $ROOT/benches/sense_vectors.sp
 
-* the run starts from an operating point with the cells' states set by .ic,
-* so the supply is steady from the start and the ladder is settled
-VDDM vddm 0 {vdd}
-VDRV vdrv 0 {vdd}
+* supplies from a ramp, and the cells written through their write port long
+* before the first edge at 80 ns, which waits for the ladder: a failed operating
+* point silently becomes a transient one, and an idle start is cheap to simulate
+VDDM vddm 0 pwl(0 0 1n {vdd})
+VDRV vdrv 0 pwl(0 0 1n {vdd})
 VS_LOW s_low 0 0
-VS_HIGH s_high 0 {vdd}
 XS_TM s_low tm vdrv 0 tb_drive
 XS_REFSEL s_low refsel vdrv 0 tb_drive
 XS_PRESET s_low preset vdrv 0 tb_drive
 XS_PVAL s_low pval vdrv 0 tb_drive
 XS_WE s_low we vdrv 0 tb_drive
-XS_WBL s_high wbl vdrv 0 tb_drive
-XS_WBLB s_high wblb vdrv 0 tb_drive
 
 XCTL clk re we rph wph pchb strobe latch widle vddm 0 esswin_control
 XRDEC ra0 ra1 ra2 ra3 rph latch rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddm 0 esswin_decoder
 XLAD tm refsel ref vddm 0 esswin_ladder
 XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl wblb rbl pchb strobe ref tm preset pval q vddm 0 esswin_column
-XS_WWL0 s_low wwl0 vdrv 0 tb_drive
-XS_WWL1 s_low wwl1 vdrv 0 tb_drive
-XS_WWL2 s_low wwl2 vdrv 0 tb_drive
-XS_WWL3 s_low wwl3 vdrv 0 tb_drive
-XS_WWL4 s_low wwl4 vdrv 0 tb_drive
-XS_WWL5 s_low wwl5 vdrv 0 tb_drive
-XS_WWL6 s_low wwl6 vdrv 0 tb_drive
-XS_WWL7 s_low wwl7 vdrv 0 tb_drive
-XS_WWL8 s_low wwl8 vdrv 0 tb_drive
-XS_WWL9 s_low wwl9 vdrv 0 tb_drive
-XS_WWL10 s_low wwl10 vdrv 0 tb_drive
-XS_WWL11 s_low wwl11 vdrv 0 tb_drive
-XS_WWL12 s_low wwl12 vdrv 0 tb_drive
-XS_WWL13 s_low wwl13 vdrv 0 tb_drive
-XS_WWL14 s_low wwl14 vdrv 0 tb_drive
-XS_WWL15 s_low wwl15 vdrv 0 tb_drive
 
-* row 0 holds 1, the others 0
-.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0 v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd} v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd} v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd} v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd} v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd} v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd} v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd} v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd} v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd} v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd} v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd} v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd} v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
+* writes: every row 0 from 1.5 to 2.7 ns, then row 0 to 1 from 3 to 4.2 ns
+VS_WWL0 s_wwl0 0 pwl(0 0 1.45n 0 1.55n {vdd} 2.65n {vdd} 2.75n 0 2.95n 0 3.05n {vdd} 4.15n {vdd} 4.25n 0)
+VS_WWLN s_wwln 0 pwl(0 0 1.45n 0 1.55n {vdd} 2.65n {vdd} 2.75n 0)
+VS_WBL s_wbl 0 pwl(0 0 2.85n 0 2.95n {vdd})
+VS_WBLB s_wblb 0 pwl(0 0 0.9n 0 1n {vdd} 2.85n {vdd} 2.95n 0 4.35n 0 4.45n {vdd})
+* the write bitline drivers overpower the sixteen cells written at once
+.subckt tb_bitline_drive in out vdd vss
+x1 in mid vdd vss tb_inv
+xp out mid vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xn out mid vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+.ends
+XS_WBL s_wbl wbl vdrv 0 tb_bitline_drive
+XS_WBLB s_wblb wblb vdrv 0 tb_bitline_drive
+XS_WWL0 s_wwl0 wwl0 vdrv 0 tb_drive
+XS_WWL1 s_wwln wwl1 vdrv 0 tb_drive
+XS_WWL2 s_wwln wwl2 vdrv 0 tb_drive
+XS_WWL3 s_wwln wwl3 vdrv 0 tb_drive
+XS_WWL4 s_wwln wwl4 vdrv 0 tb_drive
+XS_WWL5 s_wwln wwl5 vdrv 0 tb_drive
+XS_WWL6 s_wwln wwl6 vdrv 0 tb_drive
+XS_WWL7 s_wwln wwl7 vdrv 0 tb_drive
+XS_WWL8 s_wwln wwl8 vdrv 0 tb_drive
+XS_WWL9 s_wwln wwl9 vdrv 0 tb_drive
+XS_WWL10 s_wwln wwl10 vdrv 0 tb_drive
+XS_WWL11 s_wwln wwl11 vdrv 0 tb_drive
+XS_WWL12 s_wwln wwl12 vdrv 0 tb_drive
+XS_WWL13 s_wwln wwl13 vdrv 0 tb_drive
+XS_WWL14 s_wwln wwl14 vdrv 0 tb_drive
+XS_WWL15 s_wwln wwl15 vdrv 0 tb_drive
 
-* bitline level switch for the probe reads, cycles 2 to 9, one level each.
-* it opens about 0.25 ns after the precharge lets go, so the bitline floats
-* at the level when the strobe fires
-.param base=0.8 step=0.03
-VLEVEL level 0 pwl(0 {base} 12.95n {base} 13.05n {base+0*step} 17.95n {base+0*step} 18.05n {base+1*step} 22.95n {base+1*step} 23.05n {base+2*step} 27.95n {base+2*step} 28.05n {base+3*step} 32.95n {base+3*step} 33.05n {base+4*step} 37.95n {base+4*step} 38.05n {base+5*step} 42.95n {base+5*step} 43.05n {base+6*step} 47.95n {base+6*step} 48.05n {base+7*step})
-VS_FORCE s_force 0 pwl(0 0 12.9n 0 13n {vdd})
+* probe levels, one a cycle from the third read on, each changed 2 ns before
+* its edge
+.param first=0.8 base=0.8 step=0.008
+VLEVEL level 0 pwl(0 {first} 92.95n {first} 93.05n {base+0*step} 97.95n {base+0*step} 98.05n {base+1*step} 102.95n {base+1*step} 103.05n {base+2*step} 107.95n {base+2*step} 108.05n {base+3*step} 112.95n {base+3*step} 113.05n {base+4*step} 117.95n {base+4*step} 118.05n {base+5*step} 122.95n {base+5*step} 123.05n {base+6*step} 127.95n {base+6*step} 128.05n {base+7*step} 132.95n {base+7*step} 133.05n {base+8*step} 137.95n {base+8*step} 138.05n {base+9*step} 142.95n {base+9*step} 143.05n {base+10*step})
+
+* level switch, on from the end of the previous read until 0.15 ns before
+* STROBE, so the level is held once the precharge lets go and the comparator
+* decides on a floating bitline that carries its own kick. held until STROBE, the
+* bitline would absorb the kick that the sampled reference takes, and the trip
+* point would move by tens of mV. the release time comes from a first short run.
+* the keeper sources a few uA into the held bitline, so the switch is a
+* thick-oxide nmos with its gate at 3.3 V, about 1 kohm for a small junction on
+* rbl; a wide nmos turns it off fast and a weak pmos turns it on
+.param release=1n
+VHV vhv 0 pwl(0 0 1n 3.3)
+VS_FORCE s_force 0 pulse(0 {vdd} 87.6n 50p 50p {2.35n+release} 5n)
 XS_FORCE s_force force vdrv 0 tb_drive
-XD1 pchb pchb_d1 vdrv 0 tb_inv
-XD2 pchb_d1 pchb_d2 vdrv 0 tb_inv
-XD3 pchb_d2 pchb_d3 vdrv 0 tb_inv
-XD4 pchb_d3 pchb_d4 vdrv 0 tb_inv
-XD5 pchb_d4 pchb_d5 vdrv 0 tb_inv
-CD1 pchb_d1 0 10f
-CD2 pchb_d2 0 10f
-CD3 pchb_d3 0 10f
-CD4 pchb_d4 0 10f
-xfp1 gate_b force vdrv vdrv sg13_lv_pmos w=1u l=0.13u
-xfp2 gate_b pchb_d5 vdrv vdrv sg13_lv_pmos w=1u l=0.13u
-xfn1 gate_b force gate_n1 0 sg13_lv_nmos w=1u l=0.13u
-xfn2 gate_n1 pchb_d5 0 0 sg13_lv_nmos w=1u l=0.13u
-XGB gate_b gate vdrv 0 tb_inv
-xsn level gate rbl 0 sg13_lv_nmos w=2u l=0.13u
-xsp level gate_b rbl vdrv sg13_lv_pmos w=2u l=0.13u
+XFORCEB force force_b vdrv 0 tb_inv
+xpull switch 0 vhv vhv sg13_hv_pmos w=0.3u l=2u
+xdrop switch force_b 0 0 sg13_hv_nmos w=10u l=0.45u
+xsn level switch rbl 0 sg13_hv_nmos w=3u l=0.45u
 
 * the other 15 columns as gate loads on each read wordline
 .subckt tb_wordline_load rwl vss
@@ -86,8 +93,9 @@ XLOAD13 rwl13 0 tb_wordline_load
 XLOAD14 rwl14 0 tb_wordline_load
 XLOAD15 rwl15 0 tb_wordline_load
 
-* estimated wire loads, as in the macro, neighbours held at vdd
-CRBL rbl 0 9f
+* estimated wire loads, as in the macro, less the level switch's junction on
+* rbl; neighbours held at vdd
+CRBL rbl 0 7f
 CRW rbl wbl 0.5f
 CRWB rbl wblb 0.5f
 CWBL wbl 0 8f
@@ -115,7 +123,8 @@ CREF ref 0 20f
 CQ q 0 15f
 
 * trapezoidal at 1e-3: the trip point compares reads of one circuit, whose
-* errors are common, and runs three times faster than gear at 1e-4
+* errors are common, and runs three times faster than gear at 1e-4. every
+* supply starts at 0 V, so the all-zero start of uic is the true one
 .option method=trap reltol=1e-3
 
 .csparam supply={vdd}
@@ -124,33 +133,59 @@ CQ q 0 15f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(xcol.xcmp.ref_sample)
+save v(clk) v(vddm) v(rbl) v(strobe) v(switch) v(q) v(ref) v(level) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
 
-* loop state lives in the const plot, because every tran makes a new plot
-let base = 0.75 * supply - 0.15
-let last_zero = base - 0.03
+* strobe delay from the read of row 0, once the ladder has settled. loop state
+* and levels live in the const plot, because every tran makes a new plot
+let half = 0.5 * supply
+let sense = 0.75 * supply
+let release_at = 1e-9
+let first_level = sense
+let base_level = sense
+let estimate = sense
+let level_at = sense
 let index = 0
+tran 20p 84n 0 100p uic
+meas tran clock_at when v(clk)=$&const.half rise=1
+meas tran strobe_at when v(strobe)=$&const.half rise=1
+let const.release_at = strobe_at - clock_at - 0.15e-9
+alterparam release = $&const.release_at
 
-* coarse steps across the expected trip point
-alterparam base = $&base
-alterparam step = 0.03
+* coarse: 12 levels 12 mV apart from 88 mV below VSENSE, because the keeper
+* lifts the floating bitline during the decision and puts the trip point below
+let const.first_level = const.sense - 0.088
+let const.base_level = const.sense - 0.076
+alterparam first = $&const.first_level
+alterparam base = $&const.base_level
+alterparam step = 0.012
 reset
-tran 100p $&run_stop
-wrdata sense_coarse.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(xcol.xcmp.ref_sample)
+tran 20p $&run_stop 0 100p uic
+wrdata sense_coarse.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
 
-* fine steps up from the last level read as 0
-while const.index < 8
-  let at = 9.5e-9 + 5e-9 * (const.index + 2)
+* the trip estimate is half a step above the last level read as 0
+let const.estimate = const.first_level - 0.006
+let const.index = 0
+while const.index < 12
+  let at = 1e-9 * (80 + 5 * (const.index + 2) + 4.5)
   meas tran bit find v(q) at=$&at
-  if bit < 0.5 * const.supply
-    let const.last_zero = const.base + 0.03 * const.index
+  let const.level_at = const.first_level
+  if const.index > 0
+    let const.level_at = const.base_level + 0.012 * (const.index - 1)
+  end
+  if bit < const.half
+    let const.estimate = const.level_at + 0.006
   end
   let const.index = const.index + 1
 end
-alterparam base = $&const.last_zero
-alterparam step = 0.0043
+
+* fine: one read 40 mV below the estimate, then 2 mV steps across it
+let const.first_level = const.estimate - 0.04
+let const.base_level = const.estimate - 0.01
+alterparam first = $&const.first_level
+alterparam base = $&const.base_level
+alterparam step = 0.002
 reset
-tran 100p $&run_stop
-wrdata sense_fine.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(xcol.xcmp.ref_sample)
+tran 20p $&run_stop 0 100p uic
+wrdata sense_fine.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
 .endc
 .end

@@ -21,8 +21,8 @@ def _rotated(forced, response, name):
     return u, v
 
 
-def lobes(forced, qb_of_q, q_of_qb):
-    """Sides of the largest squares in the q = 0 and q = 1 lobes, in volts."""
+def _gap(forced, qb_of_q, q_of_qb):
+    """u along the rotated axis and the gap between the curves along v."""
     forced, qb_of_q, q_of_qb = (np.asarray(a, dtype=float) for a in (forced, qb_of_q, q_of_qb))
     if not (forced.shape == qb_of_q.shape == q_of_qb.shape) or forced.ndim != 1 or forced.size < 8:
         raise MeasureError("transfer curves differ in length or are too short")
@@ -40,7 +40,12 @@ def lobes(forced, qb_of_q, q_of_qb):
         raise MeasureError("transfer curves do not overlap")
     u = np.union1d(ua, ub)
     u = u[(u >= low) & (u <= high)]
-    gap = np.interp(u, ua, va) - np.interp(u, ub, vb)
+    return u, np.interp(u, ua, va) - np.interp(u, ub, vb)
+
+
+def lobes(forced, qb_of_q, q_of_qb):
+    """Sides of the largest squares in the q = 0 and q = 1 lobes, in volts."""
+    u, gap = _gap(forced, qb_of_q, q_of_qb)
 
     # the metastable point is where the gap falls through zero; stable
     # points cross the other way
@@ -56,6 +61,32 @@ def lobes(forced, qb_of_q, q_of_qb):
     return best
 
 
+def missing_lobe(forced, qb_of_q, q_of_qb):
+    """Negative margin of a pair that holds one state only, in volts.
+
+    It is the side of the smallest square of noise that gives the pair a
+    metastable point again: the smallest shift of the gap that makes it fall
+    through zero somewhere.
+    """
+    u, gap = _gap(forced, qb_of_q, q_of_qb)
+    if np.any((gap[:-1] > 0) & (gap[1:] <= 0)):
+        raise MeasureError("the pair has a metastable point")
+    shifts = []
+    earlier_high = np.maximum.accumulate(gap)[:-1] > gap[1:]
+    later_low = np.minimum.accumulate(gap[::-1])[::-1][1:] < gap[:-1]
+    shifts += list(gap[1:][earlier_high & (gap[1:] > 0)])
+    shifts += list(-gap[:-1][later_low & (gap[:-1] < 0)])
+    if not shifts:
+        raise MeasureError("the curves never approach: no noise gives a second state")
+    return -float(min(shifts)) / ROOT2
+
+
 def margin(forced, qb_of_q, q_of_qb):
-    """Side of the largest square in the smaller lobe, in volts."""
-    return min(lobes(forced, qb_of_q, q_of_qb))
+    """Side of the largest square in the smaller lobe, in volts; negative
+    where the pair holds one state only."""
+    try:
+        return min(lobes(forced, qb_of_q, q_of_qb))
+    except MeasureError as error:
+        if not str(error).startswith("no metastable point"):
+            raise
+    return missing_lobe(forced, qb_of_q, q_of_qb)

@@ -80,20 +80,28 @@ def access_stop_ns():
     return edge_ns(len(access_cycles())) + 1.0
 
 
+SENSE_FIRST_EDGE_NS = 80.0
 SENSE_ONE_CYCLE = 0
 SENSE_ZERO_CYCLE = 1
-SENSE_PROBE_CYCLES = list(range(2, 10))
+SENSE_PROBE_CYCLES = list(range(2, 14))
 
 
 def sense_cycles():
-    """Sense bench: row 0 holds 1 and rows 1 to 15 hold 0 from the start.
+    """Sense bench: row 0 is written with 1 and rows 1 to 15 with 0 before the
+    first edge.
 
-    Rows 0 and 1 are read, then row 0 is read eight more times with its
-    bitline forced to a stepped level until just after the precharge lets go.
+    The first edge comes once the ladder has settled from the supply ramp.
+    Rows 0 and 1 are read, then row 0 is read twelve more times with its
+    bitline forced to a stepped level from the moment the precharge lets go
+    until STROBE rises.
     """
     reads = [(0, 1), (1, 0)] + [(0, 1)] * len(SENSE_PROBE_CYCLES)
     return [{"write": None, "read": read} for read in reads]
 
 
+def sense_edge_ns(cycle):
+    return SENSE_FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
 def sense_stop_ns():
-    return edge_ns(len(sense_cycles())) + 1.0
+    return sense_edge_ns(len(sense_cycles())) + 1.0

@@ -2,90 +2,102 @@
 
 from measure import pattern, waves
 
+# levels are read this long before STROBE crosses half its swing
+LEAD = 0.1e-9
+# the decision is read from Q this long after the edge
+DECIDED_NS = 4.5
+# decisions out of order over no more than this are taken as one trip point
+DISORDER = 0.003
 
-def at_strobe(data, cycle, name):
-    """A vector's value when STROBE rises in the given cycle."""
+
+def strobe_time(data, cycle):
     time = waves.signal(data, "time")
     half = float(waves.signal(data, "v(vddm)")[-1]) / 2
-    edge = pattern.edge_ns(cycle) * 1e-9
-    strobe = waves.crossing(time, waves.signal(data, "v(strobe)"), half, "rise",
-                            after=edge, before=edge + pattern.PERIOD_NS * 1e-9 / 2)
-    return waves.value_at(time, waves.signal(data, name), strobe), strobe
+    edge = pattern.sense_edge_ns(cycle) * 1e-9
+    return waves.crossing(time, waves.signal(data, "v(strobe)"), half, "rise",
+                          after=edge, before=edge + pattern.PERIOD_NS * 1e-9 / 2)
+
+
+def before_strobe(data, cycle, name):
+    """A vector's value 0.1 ns before STROBE rises in the given cycle."""
+    return waves.value_at(waves.signal(data, "time"), waves.signal(data, name), strobe_time(data, cycle) - LEAD)
+
+
+def difference(data, cycle):
+    """Bitline less the sampled reference before the strobe."""
+    return before_strobe(data, cycle, "v(rbl)") - before_strobe(data, cycle, "v(xcol.xcmp.ref_sample)")
 
 
 def decision(data, cycle):
     time = waves.signal(data, "time")
     half = float(waves.signal(data, "v(vddm)")[-1]) / 2
-    at = (pattern.edge_ns(cycle) + 4.5) * 1e-9
+    at = (pattern.sense_edge_ns(cycle) + DECIDED_NS) * 1e-9
     return waves.value_at(time, waves.signal(data, "v(q)"), at) > half
 
 
-def trip_point(runs):
-    """Bitline less sampled reference at the trip point, from the narrowest
-    bracket that one run's probes give.
+def level_error(data):
+    """Worst distance of a forced bitline from its source before the strobe."""
+    return max(abs(before_strobe(data, cycle, "v(rbl)") - before_strobe(data, cycle, "v(level)"))
+               for cycle in pattern.SENSE_PROBE_CYCLES)
 
-    The decision rests on the difference at the strobe, so each probe is placed
-    by it: the sampled reference moves by a few mV from cycle to cycle with the
-    kicks of earlier decisions, which would put absolute levels out of order.
+
+def trip_point(data):
+    """Trip point in bitline less sampled reference, from the fine sweep.
+
+    The first probe lies 40 mV below the estimate and must read 0; the others
+    step across the trip point.
     """
-    best = None
-    for data in runs:
-        zeros, ones = [], []
-        for cycle in pattern.SENSE_PROBE_CYCLES:
-            level, _ = at_strobe(data, cycle, "v(rbl)")
-            level -= at_strobe(data, cycle, "v(xcol.xcmp.ref_sample)")[0]
-            (ones if decision(data, cycle) else zeros).append((level, cycle))
-        if not zeros or not ones:
-            continue
-        below = max(zeros)
-        above = min(ones)
-        if below[0] >= above[0]:
-            continue
-        if best is None or above[0] - below[0] < best[1][0] - best[0][0]:
-            best = (below, above, data)
-    if best is None:
-        raise waves.MeasureError("no run's probes bracket the trip point in order")
-    below, above, data = best
-    return (below[0] + above[0]) / 2, data, above[1]
+    first, *sweep = pattern.SENSE_PROBE_CYCLES
+    if decision(data, first):
+        raise waves.MeasureError("the read 40 mV below the trip estimate gave 1")
+    probes = sorted((difference(data, cycle), decision(data, cycle), cycle) for cycle in sweep)
+    zeros = [probe for probe in probes if not probe[1]]
+    ones = [probe for probe in probes if probe[1]]
+    if not zeros or not ones:
+        raise waves.MeasureError("the fine sweep does not cross the trip point")
+    below, above = max(zeros), min(ones)
+    if below[0] - above[0] > DISORDER:
+        raise waves.MeasureError(f"decisions out of order over {(below[0] - above[0]) * 1e3:.1f} mV")
+    nearest = below if abs(below[0]) < abs(above[0]) else above
+    return (below[0] + above[0]) / 2, nearest[2], max(0.0, below[0] - above[0])
 
 
 def kick(data, cycle):
-    """Change of bitline and sampled reference across the decision."""
+    """Change of bitline less sampled reference from before the strobe to the decision."""
     time = waves.signal(data, "time")
-    rbl_before, strobe = at_strobe(data, cycle, "v(rbl)")
-    ref_before, _ = at_strobe(data, cycle, "v(xcol.xcmp.ref_sample)")
-    after = strobe + 0.4e-9
-    rbl_after = waves.value_at(time, waves.signal(data, "v(rbl)"), after)
-    ref_after = waves.value_at(time, waves.signal(data, "v(xcol.xcmp.ref_sample)"), after)
-    return rbl_after - rbl_before, ref_after - ref_before
+    half = float(waves.signal(data, "v(vddm)")[-1]) / 2
+    at = strobe_time(data, cycle)
+    output = "v(xcol.xcmp.x1)" if decision(data, cycle) else "v(xcol.xcmp.x2)"
+    decided = waves.crossing(time, waves.signal(data, output), half, "fall", after=at)
+    after = waves.value_at(time, waves.signal(data, "v(rbl)"), decided) \
+        - waves.value_at(time, waves.signal(data, "v(xcol.xcmp.ref_sample)"), decided)
+    return after - difference(data, cycle)
 
 
-def measure_sense(main, probes):
-    if not decision(main, pattern.SENSE_ONE_CYCLE) or decision(main, pattern.SENSE_ZERO_CYCLE):
-        raise waves.MeasureError("the reads of 1 and 0 gave wrong data")
-    offset, bracket, cycle = trip_point(probes)
-
-    # each read is judged against the reference it sampled, moved by the offset
-    one, _ = at_strobe(main, pattern.SENSE_ONE_CYCLE, "v(rbl)")
-    one_reference, _ = at_strobe(main, pattern.SENSE_ONE_CYCLE, "v(xcol.xcmp.ref_sample)")
-    zero, _ = at_strobe(main, pattern.SENSE_ZERO_CYCLE, "v(rbl)")
-    zero_reference, _ = at_strobe(main, pattern.SENSE_ZERO_CYCLE, "v(xcol.xcmp.ref_sample)")
-    one_margin = one - (one_reference + offset)
-    zero_margin = (zero_reference + offset) - zero
-    rbl_kick, ref_kick = kick(bracket, cycle)
+def measure_sense(coarse, fine):
+    for data in (coarse, fine):
+        if not decision(data, pattern.SENSE_ONE_CYCLE) or decision(data, pattern.SENSE_ZERO_CYCLE):
+            raise waves.MeasureError("the reads of 1 and 0 gave wrong data")
+    offset, nearest, disorder = trip_point(fine)
+    one = difference(fine, pattern.SENSE_ONE_CYCLE) - offset
+    zero = offset - difference(fine, pattern.SENSE_ZERO_CYCLE)
+    sample_one, sample_zero = (before_strobe(fine, cycle, "v(xcol.xcmp.ref_sample)") - before_strobe(fine, cycle, "v(ref)")
+                               for cycle in (pattern.SENSE_ONE_CYCLE, pattern.SENSE_ZERO_CYCLE))
     return {
-        "margin_mv": min(one_margin, zero_margin) * 1e3,
-        "one_mv": one_margin * 1e3,
-        "zero_mv": zero_margin * 1e3,
+        "margin_mv": min(one, zero) * 1e3,
+        "one_mv": one * 1e3,
+        "zero_mv": zero * 1e3,
         "offset_mv": offset * 1e3,
-        "kick_mv": (rbl_kick - ref_kick) * 1e3,
-        "rbl_kick_mv": rbl_kick * 1e3,
+        "kick_mv": kick(fine, nearest) * 1e3,
+        "disorder_mv": disorder * 1e3,
+        "level_error_mv": max(level_error(coarse), level_error(fine)) * 1e3,
+        "sample_one_mv": sample_one * 1e3,
+        "sample_zero_mv": sample_zero * 1e3,
     }
 
 
 def measure():
-    coarse = waves.run_file("sense_coarse.txt")
-    return measure_sense(coarse, [coarse, waves.run_file("sense_fine.txt")])
+    return measure_sense(waves.run_file("sense_coarse.txt"), waves.run_file("sense_fine.txt"))
 
 
 if __name__ == "__main__":

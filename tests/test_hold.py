@@ -49,6 +49,17 @@ def test_one_state_only_is_refused():
         butterfly.margin(x, inverter(x, 0.5, low=0.55), inverter(x, 0.5, low=0.55))
 
 
+@pytest.mark.parametrize("left_low, right_low, expected", [(0.62, 0.0, -0.12), (0.0, 0.62, -0.12), (0.0, 0.7, -0.2)])
+def test_lost_lobe_gives_a_negative_margin(left_low, right_low, expected):
+    # one inverter cannot pull below left_low or right_low, so its vertical edge
+    # lies that far past the other's 0.5 V edge and the q = 0 lobe is gone
+    x = forced()
+    a, b = inverter(x, 0.5, low=left_low), inverter(x, 0.5, low=right_low)
+    with pytest.raises(waves.MeasureError):
+        butterfly.lobes(x, a, b)
+    assert butterfly.margin(x, a, b) == pytest.approx(expected, abs=3e-3)
+
+
 @pytest.mark.parametrize("case", ["rising", "buffer", "short", "nan", "backwards"])
 def test_garbled_curves_fail(case):
     x = forced()

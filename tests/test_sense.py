@@ -4,91 +4,116 @@ import pytest
 from measure import pattern, sense, waves
 
 VDD = 1.2
+REFERENCE = 0.9
 
 
-def waveform(stop_ns, levels, outputs, kick=0.0, reference=0.9):
-    """Bitline held at levels[cycle] until each strobe and moved by kick after it."""
-    time = np.arange(0.0, stop_ns, 0.01) * 1e-9
-    rbl = np.full_like(time, VDD)
-    strobe = np.zeros_like(time)
-    q = np.zeros_like(time)
-    ref = np.full_like(time, reference)
-    for cycle in range(int(stop_ns // pattern.PERIOD_NS)):
-        edge = pattern.edge_ns(cycle) * 1e-9
-        fire = edge + 0.8e-9
-        strobe += VDD * ((time >= fire) & (time < edge + 2.5e-9))
-        if cycle in levels:
-            window = (time >= edge) & (time < edge + pattern.PERIOD_NS * 1e-9)
-            rbl[window] = levels[cycle]
-            rbl[window & (time >= fire + 0.1e-9)] += kick
-        if cycle in outputs:
-            q[time >= fire + 0.2e-9] = VDD * outputs[cycle]
-    return {"time": time, "v(clk)": strobe, "v(vddm)": np.full_like(time, VDD), "v(rbl)": rbl,
-            "v(strobe)": strobe, "v(q)": q, "v(ref)": ref, "v(xcol.xcmp.ref_sample)": ref}
+def run(probe_levels, probe_bits, one=1.15, zero=0.5, kick=0.0, error=0.0, sample_drop=0.0):
+    """Reads of 1 and 0, then probe reads at the given levels.
 
-
-def run(probe_levels=(), probe_bits=(), one=1.15, zero=0.5, kick=0.0):
-    """Reads of 1 and 0, then probe reads at the given levels."""
+    Each level holds until its strobe, the sampled reference sits sample_drop
+    below REF, the forced bitline misses its source by error, and kick moves
+    the bitline between the strobe and the decision.
+    """
     levels = {pattern.SENSE_ONE_CYCLE: one, pattern.SENSE_ZERO_CYCLE: zero}
-    outputs = {pattern.SENSE_ONE_CYCLE: 1, pattern.SENSE_ZERO_CYCLE: 0}
+    bits = {pattern.SENSE_ONE_CYCLE: 1, pattern.SENSE_ZERO_CYCLE: 0}
     for cycle, level, bit in zip(pattern.SENSE_PROBE_CYCLES, probe_levels, probe_bits):
         levels[cycle] = level
-        outputs[cycle] = bit
-    return waveform(pattern.sense_stop_ns(), levels, outputs, kick=kick)
+        bits[cycle] = bit
+    time = np.arange(0.0, pattern.sense_stop_ns(), 0.01) * 1e-9
+    rbl = np.full_like(time, VDD)
+    source = np.full_like(time, VDD)
+    strobe = np.zeros_like(time)
+    q = np.zeros_like(time)
+    x1 = np.full_like(time, VDD)
+    x2 = np.full_like(time, VDD)
+    for cycle, level in levels.items():
+        edge = pattern.sense_edge_ns(cycle) * 1e-9
+        fire = edge + 0.8e-9
+        window = (time >= edge) & (time < edge + 2.5e-9)
+        strobe[(time >= fire) & (time < edge + 2.5e-9)] = VDD
+        source[window] = level
+        rbl[window] = level + (error if cycle in pattern.SENSE_PROBE_CYCLES else 0.0)
+        rbl[window & (time >= fire)] += kick
+        output = x1 if bits[cycle] else x2
+        output[(time >= fire + 0.2e-9) & (time < edge + 2.5e-9)] = 0.0
+        q[time >= fire + 0.3e-9] = VDD * bits[cycle]
+    return {"time": time, "v(clk)": strobe, "v(vddm)": np.full_like(time, VDD), "v(rbl)": rbl,
+            "v(level)": source, "v(strobe)": strobe, "v(q)": q, "v(ref)": np.full_like(time, REFERENCE),
+            "v(xcol.xcmp.ref_sample)": np.full_like(time, REFERENCE - sample_drop),
+            "v(xcol.xcmp.x1)": x1, "v(xcol.xcmp.x2)": x2}
 
 
-COARSE = ([0.82, 0.85, 0.88, 0.91, 0.94, 0.97, 1.00, 1.03], [0, 0, 0, 1, 1, 1, 1, 1])
-FINE = ([0.88, 0.885, 0.89, 0.895, 0.90, 0.905, 0.91, 0.915], [0, 0, 0, 0, 0, 1, 1, 1])
+COARSE = ([0.856 + 0.008 * index for index in range(12)], [0] * 6 + [1] * 6)
+# the first fine probe lies 40 mV below the estimate, the rest step 2 mV
+FINE_LEVELS = [0.864] + [0.894 + 0.002 * index for index in range(11)]
+FINE = (FINE_LEVELS, [0] * 6 + [1] * 6)
 
 
 def test_known_margin_and_offset():
-    coarse = run(*COARSE)
-    figures = sense.measure_sense(coarse, [coarse, run(*FINE)])
-    # trip midway between 0.900 and 0.905, reference 0.9
-    assert figures["offset_mv"] == pytest.approx(2.5, abs=0.5)
-    assert figures["margin_mv"] == pytest.approx(1150 - 902.5, abs=1.0)
-    assert figures["zero_mv"] == pytest.approx(902.5 - 500, abs=1.0)
+    figures = sense.measure_sense(run(*COARSE), run(*FINE))
+    # trip midway between 0.902 and 0.904, reference 0.9
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["one_mv"] == pytest.approx(1150 - 903, abs=0.5)
+    assert figures["zero_mv"] == pytest.approx(903 - 500, abs=0.5)
+    assert figures["margin_mv"] == pytest.approx(247, abs=0.5)
+    assert figures["level_error_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_worse_side_is_taken_in_either_order():
-    coarse = run(*COARSE, zero=0.8)
-    assert sense.measure_sense(coarse, [coarse])["margin_mv"] == pytest.approx(95.0, abs=1.0)
-    coarse = run(*COARSE, one=0.99)
-    assert sense.measure_sense(coarse, [coarse])["margin_mv"] == pytest.approx(95.0, abs=1.0)
+    assert sense.measure_sense(run(*COARSE), run(*FINE, zero=0.8))["margin_mv"] == pytest.approx(103, abs=0.5)
+    assert sense.measure_sense(run(*COARSE), run(*FINE, one=0.99))["margin_mv"] == pytest.approx(87, abs=0.5)
 
 
-def test_kick_sign():
-    coarse = run(*COARSE, kick=-0.02)
-    figures = sense.measure_sense(coarse, [coarse])
-    assert figures["rbl_kick_mv"] == pytest.approx(-20.0, abs=1.0)
-    assert figures["kick_mv"] == pytest.approx(-20.0, abs=1.0)
+def test_level_error_and_sampled_reference_are_signed_and_sized():
+    figures = sense.measure_sense(run(*COARSE, error=-0.004), run(*FINE, error=0.002, sample_drop=0.02))
+    assert figures["level_error_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["sample_one_mv"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["sample_zero_mv"] == pytest.approx(-20.0, abs=0.05)
+    # the trip is placed against the sampled reference
+    assert figures["offset_mv"] == pytest.approx(25.0, abs=0.1)
 
 
-def test_probes_that_do_not_bracket_fail():
-    coarse = run(COARSE[0], [0] * 8)
+@pytest.mark.parametrize("size", [-0.02, 0.01])
+def test_kick_sign_and_size(size):
+    figures = sense.measure_sense(run(*COARSE), run(*FINE, kick=size))
+    assert figures["kick_mv"] == pytest.approx(size * 1e3, abs=0.1)
+
+
+def test_slight_disorder_is_taken_and_printed():
+    bits = [0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1]
+    figures = sense.measure_sense(run(*COARSE), run(FINE_LEVELS, bits))
+    assert figures["disorder_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_wide_disorder_fails():
+    bits = [0, 0, 1, 0, 0, 0, 0, 1, 1, 1, 1, 1]
     with pytest.raises(waves.MeasureError):
-        sense.measure_sense(coarse, [coarse])
+        sense.measure_sense(run(*COARSE), run(FINE_LEVELS, bits))
 
 
-def test_narrower_bracket_of_two_runs_is_taken():
-    coarse = run(*COARSE)
-    fine = run([0.895, 0.8975, 0.9, 0.9025, 0.905, 0.9075, 0.91, 0.9125], [0, 0, 1, 1, 1, 1, 1, 1])
-    # the runs disagree by 5 mV; each is bracketed on its own
-    assert sense.measure_sense(coarse, [coarse, fine])["offset_mv"] == pytest.approx(-1.25, abs=0.1)
-    assert sense.measure_sense(coarse, [fine, coarse])["offset_mv"] == pytest.approx(-1.25, abs=0.1)
-
-
-def test_non_monotonic_probes_fail():
-    coarse = run(COARSE[0], [0, 0, 1, 0, 1, 1, 1, 1])
+def test_sweep_that_does_not_cross_fails():
     with pytest.raises(waves.MeasureError):
-        sense.measure_sense(coarse, [coarse])
+        sense.measure_sense(run(*COARSE), run(FINE_LEVELS, [0] * 12))
+
+
+def test_sweep_that_starts_above_the_trip_fails():
+    with pytest.raises(waves.MeasureError):
+        sense.measure_sense(run(*COARSE), run(FINE_LEVELS, [1] + [0] * 5 + [1] * 6))
 
 
 def test_wrong_read_fails():
-    bad = run(*COARSE)
+    bad = run(*FINE)
     bad["v(q)"] = np.zeros_like(bad["v(q)"])
     with pytest.raises(waves.MeasureError):
-        sense.measure_sense(bad, [bad])
+        sense.measure_sense(run(*COARSE), bad)
+
+
+def test_missing_vector_fails():
+    fine = run(*FINE)
+    del fine["v(level)"]
+    with pytest.raises(waves.MeasureError):
+        sense.measure_sense(run(*COARSE), fine)
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):
