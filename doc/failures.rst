@@ -90,15 +90,60 @@ Read energy over the limit
 
 The read bench gave 3.88 pJ a read at tt with the first comparator and ladder,
 and 4.47 pJ in the CI run with their present form, against a limit of 4 pJ.
-The cause has not been split by block yet. The row stands unmet in the
-pending list.
+Part of it came from the bench: the read address was inverted outside its
+setup and hold window in the read-only cycles too, so the decoder's inputs
+switched twice a cycle. Those cycles now change every input at most once, 0.3
+ns after the edge, and the function phases keep the inverted stimulus. The
+same run with the comparator's smaller decision latch and Q driver gave 3.78
+pJ at tt (``signoff sim signoff/esswin.toml read --corner tt``). The write-idle
+enable, which toggled its 16 loads in every cycle, now stays high through
+reads.
 
 Sense probes out of order under mismatch
 ----------------------------------------
 
-In the CI run, 17 of 40 samples at ss_cold gave probe decisions out of order of
-the forced level, although each sample has one fixed offset. Placing each
-probe by the bitline less the sampled reference, rather than by the bitline
-alone, did not bring them into order when the measurement was rerun on the
-same waveforms. Three more samples failed in the operating point of the `.ic`
-start. The cause is open, and the row stands in the pending list.
+In the CI run of the first cut, 17 of 40 samples at ss_cold gave probe
+decisions out of order of the forced level, and three more failed in the
+operating point of the ``.ic`` start. The bench forced the bitline through a
+switch that fought the precharge and let go 0.16 ns before STROBE, so the
+keeper's ramp and the sampled reference's coupling, not the forced level, set
+the decision. The bench was rebuilt: it starts from a supply ramp, writes the
+cells through their write port, holds each level from the end of the previous
+read, reads levels 0.1 ns before STROBE and places every probe by the bitline
+less the sampled reference.
+
+Sense bench writes lost
+-----------------------
+
+The rebuilt sense bench first wrote all sixteen rows at once through the
+bench's standard inverter pair, which the cells held at 0.27 V and 0.11 V
+instead of the rails, so every row kept a 1. The write bitlines now have a
+16 um bench driver.
+
+Sense bench reference not settled
+---------------------------------
+
+From a supply ramp, REF reached only 0.67 V of its 0.81 V tap at 20 ns at
+ss_cold, so the first reads compared against a moving reference. The first
+edge is now at 80 ns, and the idle start is cheap to simulate.
+
+Held bitline absorbed the kick
+------------------------------
+
+With the level switch held until STROBE, the bitline absorbed the decision's
+kick while the floating sampled reference fell 200 mV in 0.1 ns, so the
+comparator read 1 with the bitline 134 mV below the reference at ss_cold. The
+switch is now released 0.15 ns before STROBE, from the strobe delay that a
+first short run measures, and the bitline floats with its own kick as in a
+read. A variable created in the control section after a ``tran`` was lost at
+the next one, which left the release time empty; every such variable is now
+created before the first run and assigned in the const plot.
+
+Write-port margin with one state
+--------------------------------
+
+The butterfly measurement refused a pair that holds one state only, so a
+write-port upset showed as a failed measurement rather than a negative
+margin. A pair with one lobe gone now reports the negative side of the
+smallest noise square that restores a second state, and a pair with no lobe
+at all still fails.

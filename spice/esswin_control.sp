@@ -18,9 +18,12 @@ XMN_LO3 LATCH open_b VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XMP_LO4 latch_b LATCH VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMN_LO4 latch_b LATCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* write-idle enable, same timing as latch
-XMP_WI1 WIDLE open_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMN_WI1 WIDLE open_b VSS VSS sg13_lv_nmos w=2u l=0.13u
+* write-idle enable, low only from the edge of a write cycle until the latches
+* reopen; it stays high through reads, so its 16 loads switch in write cycles alone
+XMP_WI1 WIDLE open_b VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XMP_WI2 WIDLE we_l VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XMN_WI1 WIDLE open_b wi_stack VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMN_WI2 wi_stack we_l VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
 * read enable latch
 * input pair delays the pin by about 0.1 ns at ss_cold, so a change at the
@@ -53,8 +56,8 @@ XMP_WL2 we_fb we_mb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMN_WL2 we_fb we_mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMN_WT2 we_fb latch_b we_m VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_WT2 we_fb LATCH we_m VDD sg13_lv_pmos w=0.3u l=0.13u
-XMP_WL3 we_l we_mb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMN_WL3 we_l we_mb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_WL3 we_l we_mb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMN_WL3 we_l we_mb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * read phase
 XMP_RP1 rph_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u
