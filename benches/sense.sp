@@ -93,13 +93,8 @@ XLOAD13 rwl13 0 tb_wordline_load
 XLOAD14 rwl14 0 tb_wordline_load
 XLOAD15 rwl15 0 tb_wordline_load
 
-* estimated wire loads, as in the macro, less the level switch's junction on
-* rbl; neighbours held at vdd
-CRBL rbl 0 7f
-CRW rbl wbl 0.5f
-CRWB rbl wblb 0.5f
-CWBL wbl 0 8f
-CWBLB wblb 0 8f
+* wordline wire across the other columns, and the control nets; the column's
+* bitlines are extracted
 CRWL0 rwl0 0 8f
 CRWL1 rwl1 0 8f
 CRWL2 rwl2 0 8f
@@ -151,29 +146,30 @@ meas tran strobe_at when v(strobe)=$&const.half rise=1
 let const.release_at = strobe_at - clock_at - 0.15e-9
 alterparam release = $&const.release_at
 
-* coarse: 12 levels 12 mV apart from 88 mV below VSENSE, because the keeper
-* lifts the floating bitline during the decision and puts the trip point below
-let const.first_level = const.sense - 0.088
-let const.base_level = const.sense - 0.076
+* coarse: 12 levels 16 mV apart from 160 mV below VSENSE. the keeper lifts the
+* floating bitline while the latch decides, which puts the trip point about
+* 90 mV below the sampled reference at ss_cold
+let const.first_level = const.sense - 0.16
+let const.base_level = const.sense - 0.144
 alterparam first = $&const.first_level
 alterparam base = $&const.base_level
-alterparam step = 0.012
+alterparam step = 0.016
 reset
 tran 20p $&run_stop 0 100p uic
 wrdata sense_coarse.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
 
 * the trip estimate is half a step above the last level read as 0
-let const.estimate = const.first_level - 0.006
+let const.estimate = const.first_level - 0.008
 let const.index = 0
 while const.index < 12
   let at = 1e-9 * (80 + 5 * (const.index + 2) + 4.5)
   meas tran bit find v(q) at=$&at
   let const.level_at = const.first_level
   if const.index > 0
-    let const.level_at = const.base_level + 0.012 * (const.index - 1)
+    let const.level_at = const.base_level + 0.016 * (const.index - 1)
   end
   if bit < const.half
-    let const.estimate = const.level_at + 0.006
+    let const.estimate = const.level_at + 0.008
   end
   let const.index = const.index + 1
 end

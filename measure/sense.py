@@ -6,8 +6,6 @@ from measure import pattern, waves
 LEAD = 0.1e-9
 # the decision is read from Q this long after the edge
 DECIDED_NS = 4.5
-# decisions out of order over no more than this are taken as one trip point
-DISORDER = 0.003
 
 
 def strobe_time(data, cycle):
@@ -41,29 +39,40 @@ def level_error(data):
                for cycle in pattern.SENSE_PROBE_CYCLES)
 
 
-def trip_point(data):
-    """Trip point in bitline less sampled reference, from the fine sweep.
+def trip_point(coarse, fine):
+    """Trip point in bitline less sampled reference, from both sweeps.
 
-    The first probe lies 40 mV below the estimate and must read 0; the others
-    step across the trip point.
+    The first fine probe lies 40 mV below the coarse estimate and must read 0.
+    Decisions near the trip point need not repeat from one read to the next,
+    so the trip point is the threshold that the fewest probes of the two runs
+    contradict, averaged where several tie; the span over which 0s and 1s
+    interleave is returned as the disorder.
     """
     first, *sweep = pattern.SENSE_PROBE_CYCLES
-    if decision(data, first):
+    if decision(fine, first):
         raise waves.MeasureError("the read 40 mV below the trip estimate gave 1")
-    probes = sorted((difference(data, cycle), decision(data, cycle), cycle) for cycle in sweep)
-    zeros = [probe for probe in probes if not probe[1]]
+    probes = sorted([(difference(fine, cycle), decision(fine, cycle), cycle, fine) for cycle in sweep]
+                    + [(difference(coarse, cycle), decision(coarse, cycle), cycle, coarse)
+                       for cycle in pattern.SENSE_PROBE_CYCLES], key=lambda probe: probe[0])
     ones = [probe for probe in probes if probe[1]]
+    zeros = [probe for probe in probes if not probe[1]]
     if not zeros or not ones:
-        raise waves.MeasureError("the fine sweep does not cross the trip point")
-    below, above = max(zeros), min(ones)
-    if below[0] - above[0] > DISORDER:
-        raise waves.MeasureError(f"decisions out of order over {(below[0] - above[0]) * 1e3:.1f} mV")
-    nearest = below if abs(below[0]) < abs(above[0]) else above
-    return (below[0] + above[0]) / 2, nearest[2], max(0.0, below[0] - above[0])
+        raise waves.MeasureError("no probe of either sweep reads the other value")
+    thresholds = []
+    for index in range(1, len(probes)):
+        errors = sum(probe[1] for probe in probes[:index]) + sum(not probe[1] for probe in probes[index:])
+        thresholds.append((errors, (probes[index - 1][0] + probes[index][0]) / 2))
+    fewest = min(errors for errors, _ in thresholds)
+    tied = [threshold for errors, threshold in thresholds if errors == fewest]
+    trip = sum(tied) / len(tied)
+    nearest = min(probes, key=lambda probe: abs(probe[0] - trip))
+    disorder = max(0.0, max(zeros, key=lambda probe: probe[0])[0] - min(ones, key=lambda probe: probe[0])[0])
+    return trip, nearest, disorder
 
 
-def kick(data, cycle):
+def kick(probe):
     """Change of bitline less sampled reference from before the strobe to the decision."""
+    _, _, cycle, data = probe
     time = waves.signal(data, "time")
     half = float(waves.signal(data, "v(vddm)")[-1]) / 2
     at = strobe_time(data, cycle)
@@ -78,7 +87,7 @@ def measure_sense(coarse, fine):
     for data in (coarse, fine):
         if not decision(data, pattern.SENSE_ONE_CYCLE) or decision(data, pattern.SENSE_ZERO_CYCLE):
             raise waves.MeasureError("the reads of 1 and 0 gave wrong data")
-    offset, nearest, disorder = trip_point(fine)
+    offset, nearest, disorder = trip_point(coarse, fine)
     one = difference(fine, pattern.SENSE_ONE_CYCLE) - offset
     zero = offset - difference(fine, pattern.SENSE_ZERO_CYCLE)
     sample_one, sample_zero = (before_strobe(fine, cycle, "v(xcol.xcmp.ref_sample)") - before_strobe(fine, cycle, "v(ref)")
@@ -88,7 +97,7 @@ def measure_sense(coarse, fine):
         "one_mv": one * 1e3,
         "zero_mv": zero * 1e3,
         "offset_mv": offset * 1e3,
-        "kick_mv": kick(fine, nearest) * 1e3,
+        "kick_mv": kick(nearest) * 1e3,
         "disorder_mv": disorder * 1e3,
         "level_error_mv": max(level_error(coarse), level_error(fine)) * 1e3,
         "sample_one_mv": sample_one * 1e3,

@@ -65,7 +65,8 @@ def test_worse_side_is_taken_in_either_order():
 
 
 def test_level_error_and_sampled_reference_are_signed_and_sized():
-    figures = sense.measure_sense(run(*COARSE, error=-0.004), run(*FINE, error=0.002, sample_drop=0.02))
+    figures = sense.measure_sense(run(*COARSE, error=0.004, sample_drop=0.02),
+                                  run(*FINE, error=0.002, sample_drop=0.02))
     assert figures["level_error_mv"] == pytest.approx(4.0, abs=0.05)
     assert figures["sample_one_mv"] == pytest.approx(-20.0, abs=0.05)
     assert figures["sample_zero_mv"] == pytest.approx(-20.0, abs=0.05)
@@ -80,21 +81,33 @@ def test_kick_sign_and_size(size):
 
 
 def test_slight_disorder_is_taken_and_printed():
+    # fine 1 at +2 mV and 0 at +4 mV, coarse 1 at +4 mV: two thresholds,
+    # +1 and +4 mV, are each contradicted by one probe
     bits = [0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1]
     figures = sense.measure_sense(run(*COARSE), run(FINE_LEVELS, bits))
     assert figures["disorder_mv"] == pytest.approx(2.0, abs=0.01)
-    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["offset_mv"] == pytest.approx(2.5, abs=0.1)
 
 
-def test_wide_disorder_fails():
+def test_wide_disorder_takes_the_threshold_with_fewest_contradictions():
+    # a stray 1 at -4 mV: only the threshold at +4 mV leaves one probe wrong
     bits = [0, 0, 1, 0, 0, 0, 0, 1, 1, 1, 1, 1]
-    with pytest.raises(waves.MeasureError):
-        sense.measure_sense(run(*COARSE), run(FINE_LEVELS, bits))
+    figures = sense.measure_sense(run(*COARSE), run(FINE_LEVELS, bits))
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=0.1)
+    assert figures["disorder_mv"] == pytest.approx(8.0, abs=0.01)
 
 
-def test_sweep_that_does_not_cross_fails():
+def test_fine_sweep_that_misses_is_covered_by_the_coarse_one():
+    # the fine sweep lies wholly below the trip, so the coarse crossing between
+    # -4 and +4 mV sets it
+    levels = [0.864] + [0.870 + 0.002 * index for index in range(11)]
+    figures = sense.measure_sense(run(*COARSE), run(levels, [0] * 12))
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_sweeps_that_never_read_1_fail():
     with pytest.raises(waves.MeasureError):
-        sense.measure_sense(run(*COARSE), run(FINE_LEVELS, [0] * 12))
+        sense.measure_sense(run(COARSE[0], [0] * 12), run(FINE_LEVELS, [0] * 12))
 
 
 def test_sweep_that_starts_above_the_trip_fails():
