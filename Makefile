@@ -5,7 +5,7 @@ PYTHON ?= python3
 # supply and temperature default to the corner's own
 AT = $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: read margins window column model seq vectors test signoff check
+.PHONY: read margins window crossings layout column model seq vectors test signoff check
 
 read:
 	$(PYTHON) benches/target.py read --corner $(CORNER) $(AT)
@@ -16,7 +16,21 @@ margins:
 window:
 	$(PYTHON) benches/target.py window --corner $(CORNER) $(AT)
 
-column model seq:
+crossings:
+	$(PYTHON) benches/crossings.py
+
+# magic exits 0 even when the script stops, so the column's GDS is checked for
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/esswin_column.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/esswin_column.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+column: layout
+	signoff run signoff/column.toml -j 3
+
+model seq:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 vectors:
@@ -25,7 +39,8 @@ vectors:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/column.toml -j $$(nproc)
 	signoff run signoff/esswin.toml -j $$(nproc)
 
 check: test signoff

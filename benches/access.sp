@@ -46,24 +46,8 @@ XLOAD13 rwl13 wwl13 0 tb_wordline_load
 XLOAD14 rwl14 wwl14 0 tb_wordline_load
 XLOAD15 rwl15 wwl15 0 tb_wordline_load
 
-* estimated wire loads, as in the macro
-CRBL rbl 0 8f
-CRW rbl wbl 0.5f
-CRWB rbl wblb 0.5f
-CWBL wbl 0 8f
-CWBLB wblb 0 8f
-CRBL_l rbl_l 0 8f
-CRW_l rbl_l wbl_l 0.5f
-CRWB_l rbl_l wblb_l 0.5f
-CWBL_l wbl_l 0 8f
-CWBLB_l wblb_l 0 8f
-CRBL_r rbl_r 0 8f
-CRW_r rbl_r wbl_r 0.5f
-CRWB_r rbl_r wblb_r 0.5f
-CWBL_r wbl_r 0 8f
-CWBLB_r wblb_r 0 8f
-CRNL rbl_l rbl 0.5f
-CRNR rbl rbl_r 0.5f
+* wordline wire across the other columns, and the control nets; the three
+* columns' bitlines and their own wordline pieces are extracted
 CRWL0 rwl0 0 8f
 CWWL0 wwl0 0 8f
 CRWL1 rwl1 0 8f

@@ -39,136 +39,8 @@ XWD14 D14 latch wph widle wbl14 wblb14 VDD VSS esswin_write_driver
 XCOL15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl15 wblb15 rbl15 pchb strobe ref TM PRESET PVAL Q15 VDD VSS esswin_column
 XWD15 D15 latch wph widle wbl15 wblb15 VDD VSS esswin_write_driver
 
-* estimated wire loads
-* each read bitline runs 40 um between vss shields, with 0.5 fF left to each
-* write bitline and to the next column
-CRBL0 rbl0 VSS 8f
-CRW0 rbl0 wbl0 0.5f
-CRWB0 rbl0 wblb0 0.5f
-CRN0 rbl0 rbl1 0.5f
-CWBL0 wbl0 VSS 8f
-CWBLB0 wblb0 VSS 8f
-CRBL1 rbl1 VSS 8f
-CRW1 rbl1 wbl1 0.5f
-CRWB1 rbl1 wblb1 0.5f
-CRN1 rbl1 rbl2 0.5f
-CWBL1 wbl1 VSS 8f
-CWBLB1 wblb1 VSS 8f
-CRBL2 rbl2 VSS 8f
-CRW2 rbl2 wbl2 0.5f
-CRWB2 rbl2 wblb2 0.5f
-CRN2 rbl2 rbl3 0.5f
-CWBL2 wbl2 VSS 8f
-CWBLB2 wblb2 VSS 8f
-CRBL3 rbl3 VSS 8f
-CRW3 rbl3 wbl3 0.5f
-CRWB3 rbl3 wblb3 0.5f
-CRN3 rbl3 rbl4 0.5f
-CWBL3 wbl3 VSS 8f
-CWBLB3 wblb3 VSS 8f
-CRBL4 rbl4 VSS 8f
-CRW4 rbl4 wbl4 0.5f
-CRWB4 rbl4 wblb4 0.5f
-CRN4 rbl4 rbl5 0.5f
-CWBL4 wbl4 VSS 8f
-CWBLB4 wblb4 VSS 8f
-CRBL5 rbl5 VSS 8f
-CRW5 rbl5 wbl5 0.5f
-CRWB5 rbl5 wblb5 0.5f
-CRN5 rbl5 rbl6 0.5f
-CWBL5 wbl5 VSS 8f
-CWBLB5 wblb5 VSS 8f
-CRBL6 rbl6 VSS 8f
-CRW6 rbl6 wbl6 0.5f
-CRWB6 rbl6 wblb6 0.5f
-CRN6 rbl6 rbl7 0.5f
-CWBL6 wbl6 VSS 8f
-CWBLB6 wblb6 VSS 8f
-CRBL7 rbl7 VSS 8f
-CRW7 rbl7 wbl7 0.5f
-CRWB7 rbl7 wblb7 0.5f
-CRN7 rbl7 rbl8 0.5f
-CWBL7 wbl7 VSS 8f
-CWBLB7 wblb7 VSS 8f
-CRBL8 rbl8 VSS 8f
-CRW8 rbl8 wbl8 0.5f
-CRWB8 rbl8 wblb8 0.5f
-CRN8 rbl8 rbl9 0.5f
-CWBL8 wbl8 VSS 8f
-CWBLB8 wblb8 VSS 8f
-CRBL9 rbl9 VSS 8f
-CRW9 rbl9 wbl9 0.5f
-CRWB9 rbl9 wblb9 0.5f
-CRN9 rbl9 rbl10 0.5f
-CWBL9 wbl9 VSS 8f
-CWBLB9 wblb9 VSS 8f
-CRBL10 rbl10 VSS 8f
-CRW10 rbl10 wbl10 0.5f
-CRWB10 rbl10 wblb10 0.5f
-CRN10 rbl10 rbl11 0.5f
-CWBL10 wbl10 VSS 8f
-CWBLB10 wblb10 VSS 8f
-CRBL11 rbl11 VSS 8f
-CRW11 rbl11 wbl11 0.5f
-CRWB11 rbl11 wblb11 0.5f
-CRN11 rbl11 rbl12 0.5f
-CWBL11 wbl11 VSS 8f
-CWBLB11 wblb11 VSS 8f
-CRBL12 rbl12 VSS 8f
-CRW12 rbl12 wbl12 0.5f
-CRWB12 rbl12 wblb12 0.5f
-CRN12 rbl12 rbl13 0.5f
-CWBL12 wbl12 VSS 8f
-CWBLB12 wblb12 VSS 8f
-CRBL13 rbl13 VSS 8f
-CRW13 rbl13 wbl13 0.5f
-CRWB13 rbl13 wblb13 0.5f
-CRN13 rbl13 rbl14 0.5f
-CWBL13 wbl13 VSS 8f
-CWBLB13 wblb13 VSS 8f
-CRBL14 rbl14 VSS 8f
-CRW14 rbl14 wbl14 0.5f
-CRWB14 rbl14 wblb14 0.5f
-CRN14 rbl14 rbl15 0.5f
-CWBL14 wbl14 VSS 8f
-CWBLB14 wblb14 VSS 8f
-CRBL15 rbl15 VSS 8f
-CRW15 rbl15 wbl15 0.5f
-CRWB15 rbl15 wblb15 0.5f
-CWBL15 wbl15 VSS 8f
-CWBLB15 wblb15 VSS 8f
-CRWL0 rwl0 VSS 8f
-CWWL0 wwl0 VSS 8f
-CRWL1 rwl1 VSS 8f
-CWWL1 wwl1 VSS 8f
-CRWL2 rwl2 VSS 8f
-CWWL2 wwl2 VSS 8f
-CRWL3 rwl3 VSS 8f
-CWWL3 wwl3 VSS 8f
-CRWL4 rwl4 VSS 8f
-CWWL4 wwl4 VSS 8f
-CRWL5 rwl5 VSS 8f
-CWWL5 wwl5 VSS 8f
-CRWL6 rwl6 VSS 8f
-CWWL6 wwl6 VSS 8f
-CRWL7 rwl7 VSS 8f
-CWWL7 wwl7 VSS 8f
-CRWL8 rwl8 VSS 8f
-CWWL8 wwl8 VSS 8f
-CRWL9 rwl9 VSS 8f
-CWWL9 wwl9 VSS 8f
-CRWL10 rwl10 VSS 8f
-CWWL10 wwl10 VSS 8f
-CRWL11 rwl11 VSS 8f
-CWWL11 wwl11 VSS 8f
-CRWL12 rwl12 VSS 8f
-CWWL12 wwl12 VSS 8f
-CRWL13 rwl13 VSS 8f
-CWWL13 wwl13 VSS 8f
-CRWL14 rwl14 VSS 8f
-CWWL14 wwl14 VSS 8f
-CRWL15 rwl15 VSS 8f
-CWWL15 wwl15 VSS 8f
+* estimated wire loads of the control nets between the control and the array;
+* the bitlines and wordlines are in the extracted columns
 CPCHB pchb VSS 30f
 CSTROBE strobe VSS 30f
 CLATCH latch VSS 40f

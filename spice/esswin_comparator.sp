@@ -5,73 +5,106 @@ xpchinv pch PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpchinvp pch PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xsamplen REF pch ref_sample VSS sg13_lv_nmos w=0.3u l=0.13u
 xsamplep REF PCHB ref_sample VDD sg13_lv_pmos w=0.3u l=0.13u
-* Matched to the total on RBL outside this cell (cells, precharge, wire), so the
-* kick is common mode. A gate capacitor follows the input pair's oxide across
-* corners, where a mim cap moves 10% against it. Retune once the column is extracted.
-xcsample VSS ref_sample VSS VSS sg13_lv_nmos w=2u l=0.74u ng=2
+* sampling capacitor, matched to the 31.5 fF on RBL outside this cell in the
+* extracted column (cells, precharge, keeper, wire) so that the kick is common
+* mode. the kick before the decision moves the trip point by about 10 mV per fF
+* of mismatch. a gate alone rose 2 fF from ss_cold to ff_hot against a flat
+* bitline; junction and gate together track it over corners and from VLO to VHI.
+* the gate's l is the trim (0.05u is 0.6 fF), set on the extracted column
+xcjunction1 ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xcjunction2 ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=1u l=0.85u
 
 * strongarm latch
-xtail common STROBE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-xin1 d1 RBL common VSS sg13_lv_nmos w=4u l=0.25u ng=4 $ w*l of 1 um2 for offset
-xin2 d2 ref_sample common VSS sg13_lv_nmos w=4u l=0.25u ng=4 $ w*l of 1 um2 for offset
-xlatchn1 x1 x2 d1 VSS sg13_lv_nmos w=2u l=0.13u
-xlatchn2 x2 x1 d2 VSS sg13_lv_nmos w=2u l=0.13u
-xlatchp1 x1 x2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xlatchp2 x2 x1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xresetx1 x1 STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xresetx2 x2 STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xresetd1 d1 STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xresetd2 d2 STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xtail common STROBE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* holds the tail node at VDD before the strobe; left floating it follows RBL
+* and drags the sampled reference through the gate of xin2. wide, because a
+* bitline falling fast just before the strobe still pulls the node through xin1
+xresetc common STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+xin1 d1 RBL common VSS sg13_lv_nmos w=8u l=0.3u ng=4 $ 2.4 um2 each, 3.6 mV for the pair
+xin2 d2 ref_sample common VSS sg13_lv_nmos w=8u l=0.3u ng=4
+* the pair's gain before the latch fires is only about 2.5 at ss_cold, so the
+* latch nmos counts 0.4 of its own mismatch at the input: 0.48 um2 each
+xlatchn1 x1 x2 d1 VSS sg13_lv_nmos w=2.4u l=0.2u ng=2
+xlatchn2 x2 x1 d2 VSS sg13_lv_nmos w=2.4u l=0.2u ng=2
+* l=0.2u regenerates faster than 0.13u at ss_cold, where the short device's
+* threshold sits near VDD/2
+xlatchp1 x1 x2 VDD VDD sg13_lv_pmos w=0.6u l=0.2u $ counts 0.1 at the input
+xlatchp2 x2 x1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xresetx1 x1 STROBE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xresetx2 x2 STROBE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xresetd1 d1 STROBE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xresetd2 d2 STROBE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * hysteresis pair, on only in test mode
-* The held side's device is switched in by the strobe, so its channel is charged
-* before the evaluation and is not seen on d1 or d2 during reset.
-xhgate1 d1 STROBE hyst1 VSS sg13_lv_nmos w=0.15u l=0.9u $ limits h at ff
+* the strobe device keeps the held side's channel off d1 and d2 during reset;
+* hung there, its capacitance outweighs its current and the hysteresis turns negative.
+* the device on the hold gate, which swings to REF, is as long as the strobe device,
+* so h follows the input pair's overdrive: 18 to 27 mV from VHI at ss_cold to VLO.
+* with the strobe device setting the current alone, h reached 34 mV at VLO.
+* both stay 0.15u wide: at 0.3u the same h needs four times the gate area on
+* STROBE or on the hold gates, which charge from REF
+xhgate1 d1 STROBE hyst1 VSS sg13_lv_nmos w=0.15u l=0.9u
 xhyst1 hyst1 hold1 VSS VSS sg13_lv_nmos w=0.15u l=0.8u
-xhgate2 d2 STROBE hyst2 VSS sg13_lv_nmos w=0.15u l=0.9u $ limits h at ff
+xhgate2 d2 STROBE hyst2 VSS sg13_lv_nmos w=0.15u l=0.9u
 xhyst2 hyst2 hold0 VSS VSS sg13_lv_nmos w=0.15u l=0.8u
 
 * hysteresis steering
 xtminvn tmb TM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtminvp tmb TM VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-* The hold gates swing to REF, not VDD, so the pair's current follows the input
-* pair's overdrive and h stays near 20 mV at both references and every corner.
-xnor1pa nor1 tmb REF VDD sg13_lv_pmos w=0.6u l=0.13u
-xnor1pb hold1 statebar nor1 VDD sg13_lv_pmos w=0.6u l=0.13u
+xtminvp tmb TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* the hold gates swing to REF, not VDD, so that the pair's current follows the
+* input pair's overdrive and h stays near 20 mV at both references and every corner
+xnor1pa nor1 tmb REF VDD sg13_lv_pmos w=0.3u l=0.13u
+xnor1pb hold1 statebar nor1 VDD sg13_lv_pmos w=0.3u l=0.13u
 xnor1na hold1 tmb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xnor1nb hold1 statebar VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor0pa nor0 tmb REF VDD sg13_lv_pmos w=0.6u l=0.13u
-xnor0pb hold0 state nor0 VDD sg13_lv_pmos w=0.6u l=0.13u
+xnor0pa nor0 tmb REF VDD sg13_lv_pmos w=0.3u l=0.13u
+xnor0pb hold0 state nor0 VDD sg13_lv_pmos w=0.3u l=0.13u
 xnor0na hold0 tmb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xnor0nb hold0 state VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* preset decode
-xpvinvn pvalb PVAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xpvinvp pvalb PVAL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xsetpa setb PRESET VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xsetpb setb PVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xsetna setb PRESET set1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xsetnb set1 PVAL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xclrpa clrb PRESET VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xclrpb clrb pvalb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xclrna clrb PRESET clr1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xclrnb clr1 pvalb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* output buffers
+* x1 and x2 each drive one inverter and nothing else, so their load does not
+* depend on the held decision (a latch gate on x1 moved the trip point by 2 to 6 mV)
+xsetn set x1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsetp set x1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xrstn rst x2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrstp rst x2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* decision latch, nand3 each side
-xstatepa state x1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xstatepb state statebar VDD VDD sg13_lv_pmos w=1u l=0.13u
-xstatepc state setb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xstatena state setb state1 VSS sg13_lv_nmos w=2u l=0.13u
-xstatenb state1 statebar state2 VSS sg13_lv_nmos w=2u l=0.13u
-xstatenc state2 x1 VSS VSS sg13_lv_nmos w=2u l=0.13u $ x1 at the rail, so its load does not follow the state
-xbarpa statebar x2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xbarpb statebar state VDD VDD sg13_lv_pmos w=1u l=0.13u
-xbarpc statebar clrb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xbarna statebar clrb bar1 VSS sg13_lv_nmos w=2u l=0.13u
-xbarnb bar1 state bar2 VSS sg13_lv_nmos w=2u l=0.13u
-xbarnc bar2 x2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+* preset decode, pset = PRESET and PVAL, pclr = PRESET and not PVAL
+xprbn presetb PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xprbp presetb PRESET VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpvbn pvalb PVAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpvbp pvalb PVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpsetpa psetm presetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpsetpb pset pvalb psetm VDD sg13_lv_pmos w=0.3u l=0.13u
+xpsetna pset presetb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpsetnb pset pvalb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpclrpa pclrm presetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpclrpb pclr PVAL pclrm VDD sg13_lv_pmos w=0.3u l=0.13u
+xpclrna pclr presetb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpclrnb pclr PVAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* q driver, one stage from statebar
-xqoutn Q statebar VSS VSS sg13_lv_nmos w=2u l=0.13u $ 15 ff load
-xqoutp Q statebar VDD VDD sg13_lv_pmos w=4u l=0.13u
+* decision latch, nor2 each side, with the preset as a third pull-down
+* a third series pull-up slowed Q by 0.3 ns at ss_cold. the preset device is twice
+* the width of the two-high pull-up stack it overrides, and only until the other
+* side turns that stack off
+xsbpa sb1 set VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+xsbpb statebar state sb1 VDD sg13_lv_pmos w=0.8u l=0.13u
+xsbna statebar set VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsbnb statebar state VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsbnc statebar pset VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xstpa st1 rst VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+xstpb state statebar st1 VDD sg13_lv_pmos w=0.8u l=0.13u
+xstna state rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xstnb state statebar VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xstnc state pclr VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* q driver from state through a small inverter, so that no latch node carries
+* the driver's gates; on statebar they made Q fall 0.66 ns after the decision
+* at ss_cold
+xqinvn qb state VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xqinvp qb state VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xqoutn Q qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ 15 ff load
+xqoutp Q qb VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 .ends

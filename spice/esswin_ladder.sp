@@ -49,9 +49,9 @@ XMP_MUXLO vlo lob REF VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * step boost
 * each select edge swings one of these against REF by a full VDD, which moves REF
-* about VDD/12 per tap at once and leaves the string only the rest to settle; they
-* are mim like the decoupling and the comparators' sampling capacitors, so the ratio
-* holds over the corners
+* about VDD/12 per tap at once and leaves the string only the rest to settle. they
+* are mim like the decoupling, so the ratio holds over the corners; the settle bench
+* checks the landing with the comparators' MOS sampling capacitors attached
 XMP_BOOSTHI boosthi hib VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMN_BOOSTHI boosthi hib VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_BOOSTLO boostlo lo VDD VDD sg13_lv_pmos w=1u l=0.13u
