@@ -7,16 +7,17 @@ AT = $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: read margins window crossings layout column model seq vectors test signoff check
 
-read:
+# the read and sense benches simulate the extracted column
+read: layout
 	$(PYTHON) benches/target.py read --corner $(CORNER) $(AT)
 
-margins:
+margins: layout
 	$(PYTHON) benches/target.py margins --seeds $(SEEDS)
 
 window:
 	$(PYTHON) benches/target.py window --corner $(CORNER) $(AT)
 
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # magic exits 0 even when the script stops, so the column's GDS is checked for

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the
 specification, the plan and the locked limits, and later by a second reading
-of the plan. Each finding below was worked through with a concrete case, and
+of the plan. The first cut was then reviewed on its own tree, with its
+netlists read, its CI run once and its read path, comparator and energy
+measured again (findings FR-1 to FR-10). Each finding below was worked through with a concrete case, and
 the plan carries its fix. No limit was eased. The last column gives the test
 or run that covers the finding and its result so far. Figures name the run
 that made them: ``signoff sim signoff/esswin.toml BENCH --corner C`` on the
@@ -106,3 +108,71 @@ schematic, or the CI run of ``signoff run``.
      - The sequencer's flow constrains re with 0.3 ns setup and hold and q
        arriving 4.0 ns after the edge of the 5 ns clock.
      - Not built yet; the rule stands in the sequencer's pending row.
+   * - FR-1
+     - high
+     - Read energy 4.47 pJ at tt against 4 pJ: comparators 1.66 pJ, control
+       1.42 pJ, read decoder 0.52 pJ, ladder 0.375 pJ, precharge 0.32 pJ.
+     - Energy over read-only cycles whose inputs change once a cycle. The
+       write-idle enable stays high through reads. Comparator latch and Q
+       driver resized.
+     - Read bench ``energy_pj`` at tt; split by block from a run with each
+       block on its own supply, in the datasheet. Result: 6.76 pJ at tt on the drawn column in the CI run, unmet and pending; on the schematic 3.78 pJ with the first of these fixes and 4.20 pJ with the larger comparator.
+   * - FR-2
+     - high
+     - The sense bench did not deliver its levels, and 20 of 40 samples gave
+       no figure.
+     - Bench rebuilt: supply ramp, cells written through the write port,
+       levels held through a thick-oxide switch from the end of the previous
+       read until 0.15 ns before STROBE, read 0.1 ns before STROBE, a coarse
+       sweep of 16 mV steps and a fine one of 2 mV steps that starts 40 mV
+       below the trip estimate.
+     - Sense bench, ``level_error_mv`` printed. Result: a figure in each of 40 samples at ss_cold on the drawn column in the CI run, mean - 3 sigma 123 mV. The level error is 4 to 6 mV, over the 1 mV aim, from the keeper's current through the switch; probes are placed by the measured level.
+   * - FR-3
+     - high
+     - Offset sigma 8.85 mV at ss_cold, and the 50 mV window levels only 3.4
+       sigma from the upper threshold at ff_hot.
+     - Larger input pair and latch devices sized for matching.
+     - Hysteresis and window benches at five corners, window over 40 samples
+       at ss_cold. Result: offset sigma 4.70 mV at ss_cold over 40 seeds, from a run of the comparator alone outside the benches; window thresholds within 17.8 mV of their references at every corner in the CI run. window_mismatch gives 63 in one of 40 samples and is pending.
+   * - FR-4
+     - medium
+     - The held decision moved the sense trip point by 2 to 6 mV.
+     - x1 and x2 see a load that does not follow the held state.
+     - Hysteresis bench prints the trip point after each preset with TM low.
+       Result: 0.49 mV at worst (sf_cold) in the CI run.
+   * - FR-5
+     - medium
+     - The sampled reference followed RBL down by 16 to 26 mV before STROBE
+       in a read of 0.
+     - The tail node is held at VDD before STROBE.
+     - Sense bench prints ``sample_one_mv`` and ``sample_zero_mv`` (sampled
+       reference less REF 0.1 ns before STROBE). Result: within 1.1 mV on the schematic comparator at every corner (hysteresis bench, CI run). On the drawn column at ss_cold the sampled reference sits 27 to 32 mV below REF before STROBE (sense bench, CI run); open.
+   * - FR-6
+     - medium
+     - x1 and x2 stalled near VDD/2 for 1.0 to 1.6 ns at ss_cold.
+     - More regeneration gain and less load on x1 and x2.
+     - Hysteresis bench prints the decision time at 2 mV. Result: 0.64 ns at ss_cold on the schematic in the CI run, over the 0.6 ns aim; STROBE to Q on the drawn column is 1.64 ns at ss_cold.
+   * - FR-7
+     - medium
+     - The hysteresis sweep started too near the trip point, before REF had
+       settled, and gave no figure at ss_cold.
+     - Sweeps start 40 mV away, after REF has settled.
+     - Hysteresis row at five corners. Result: met at five corners, 24.0 to 26.2 mV, sweeps starting 38 to 39 mV away (CI run).
+   * - FR-8
+     - medium
+     - A window bench whose switch lets go before STROBE sees the keeper's
+       ramp, not the forced level.
+     - Each level printed beside its two bits, within 2 mV of its target.
+     - Window bench at five corners and 40 samples at ss_cold. Result:
+       64 of 64 at five corners, worst margins 27.1 to 29.1 mV, levels within 1.4 mV of target (CI run); 63 in one of 40 samples, pending.
+   * - FR-9
+     - low
+     - The common-mode kick is 200 to 280 mV; its differential part is 4 to
+       5 mV near the trip point.
+     - None needed.
+     - Sense bench prints ``kick_mv`` near the trip point. Result: -2.6 to +2.9 mV in the hysteresis bench (schematic comparator, CI run); about 22 mV in the sense bench on the drawn column, which includes the keeper lifting the floating bitline.
+   * - FR-10
+     - low
+     - STROBE comes 0.3 to 0.4 ns after the read-0 bitline has its swing.
+     - None now; a replica-bitline strobe is later work.
+     - Access bench at five corners. Result: 1.25 to 2.89 ns over five corners on the drawn column (CI run).

@@ -147,3 +147,100 @@ write-port upset showed as a failed measurement rather than a negative
 margin. A pair with one lobe gone now reports the negative side of the
 smallest noise square that restores a second state, and a pair with no lobe
 at all still fails.
+
+Column lines offset from the cells
+----------------------------------
+
+The first drawn column had LVS opens on RBL and PCHB and Metal4 width and
+space errors where the cells meet. Magic's ``getcell`` placed each cell by
+its bounding-box corner, and the precharge's corner is at x = 0.2 um, so the
+column lines were offset. Cells are now placed by their origin.
+
+Rule errors in the first drawn cells
+------------------------------------
+
+The kit's deck found NWell enclosing the N tie by 0.13 um against 0.24 um
+(NW.e), drain and source pads under the Metal1 minimum area (M1.d), a gate
+via pad too near a drain contact on the 0.15 um devices (M1.b) and Metal3
+tracks with one drop under the minimum area (M3.d). The well now extends
+0.3 um around every tie, the pads are at least 0.26 um wide, the gate via
+sits below the generator's contact and every track has a minimum length.
+
+Extracted column missed reads
+-----------------------------
+
+The first extracted column read a 1 wrongly at tt and ss_cold. RBL carried
+110 fF of wiring and x1 and x2 55 to 66 fF, with 7 fF between them, because
+RBL ran through the whole comparator and the tracks sat at minimum space. The
+input pair moved to the top row, RBL stops at its own track, joins sit near
+their drops, critical nets have a spare track beside them and the shields are
+2 um from RBL. RBL outside the comparator is now 31.5 fF and x1 and x2 about
+15 fF. WBLB also coupled 6.9 fF into RBL through neighbouring tracks in each
+bitcell; the track order now leaves about 0.4 fF.
+
+Capacitance bench on a latched-low bitline
+------------------------------------------
+
+The small-signal capacitance bench found RBL at 0.18 V in its operating
+point, because the keeper's half latch settled low despite ``.nodeset``. Each
+probed node is now held at VDD through a kit resistor, whose own capacitance
+a lone copy of it gives.
+
+Sampling capacitor short of the extracted bitline
+-------------------------------------------------
+
+On the extracted column the sampled reference carried 28.3 fF against 31.5 fF
+of bitline outside the comparator (-10% at tt), so the kick was no longer
+common mode. The trim gate's length went from 0.58 um to 0.85 um, which gives
++0.4 to +1.0% over the three corners of the column's configuration. The
+comparator benches, which use the schematic comparator without its wiring,
+give their bitline the schematic sampled reference's 22.3 fF.
+
+Decision latch slow once extracted
+----------------------------------
+
+On the extracted column at ss_cold the latch takes about 1.2 ns to resolve a
+read of 0 and STROBE to Q is 1.69 ns, against 0.81 ns for the schematic
+comparator, because every comparator net carries 12 to 16 fF of wiring. The
+access time still meets its limit, but the regeneration budget of the plan
+(0.25 ns for the decision) is not met on the layout. It is open.
+
+Reference slowed by the extracted steering
+------------------------------------------
+
+With the extracted comparator in the window bench at ss_cold, REF was still
+29 mV below VLO 30 ns after a preset and took about 80 ns to recover, where
+the schematic comparator's REF recovered within a few ns. The hysteresis
+steering's NOR gates swing from REF, and their extracted wiring adds load and
+couples each preset's edge into REF. The comparator benches were left on the
+schematic comparator; the steering's supply is open.
+
+Comparator repairs
+------------------
+
+An NMOS clamp at VDD - Vt on the tail node still let the sampled reference
+fall 29 mV at ss_cold through subthreshold current, so a PMOS now precharges
+the tail node. That precharge doubled the kick's sensitivity to capacitor
+mismatch, to about 10 mV per fF, and the gate-only sampling capacitor then
+moved the sense offset from -7.4 mV at ss_cold to +8.2 mV at ff_hot; junction
+and gate together track the bitline. At l = 0.13 um the latch NMOS was slower
+than at 0.2 um (1.10 against 0.70 ns at ss_cold), because its threshold sits
+near VDD/2 when cold. A NOR3 decision latch with three stacked pull-ups made
+Q fall 1.02 ns after STROBE at ss_cold; a NOR2 latch with a preset pull-down
+and a Q inverter from ``state`` gives 0.81 ns. With the strobe device setting
+the hysteresis current alone, hysteresis was 34 mV at VLO at ss_cold; equal
+lengths on the pair bring it to 29 mV.
+
+Test-mode bench errors
+----------------------
+
+A 2 um level switch lifted the bitline 24 mV as it opened, so the sweeps no
+longer started 40 mV out, and the switches are back to 0.5 um. Sampling the
+test pins at STROBE caught PVAL changing 0.3 ns after that read's edge, so
+they are sampled at the clock edge. REF moved +33 mV at a read's strobe when
+TM and REFSEL changed in that cycle, so an idle cycle now precedes each wait.
+A preset flips the 16 hold gates, which charge from REF, and left REF 8 mV
+low at the next read, so reads follow a preset by 30 ns, as the sequencer's
+wait does. The window bench stopped with too small a time step in the clock
+driver during a 1 ns supply ramp in 2 of 40 samples at ss_cold; the supplies
+now ramp over 3 ns, and a rerun of those two samples' decks with it ran through.

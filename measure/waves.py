@@ -49,10 +49,20 @@ def run_file(name):
 
 
 def signal(waves, name):
+    """A vector by its schematic name.
+
+    In an extracted block the inner nets are flat, so signoff writes
+    v(xcol.xcmp.x1) as v(xcol.xcmp_x1); either form is found.
+    """
     key = name.lower()
-    if key not in waves:
-        raise MeasureError(f"no vector {name}")
-    return waves[key]
+    if key in waves:
+        return waves[key]
+    inner = key[2:-1].split(".") if key.startswith("v(") and key.endswith(")") else []
+    for split in range(len(inner) - 1, 0, -1):
+        flat = "v(" + ".".join(inner[:split]) + "." + "_".join(inner[split:]) + ")"
+        if flat in waves:
+            return waves[flat]
+    raise MeasureError(f"no vector {name}")
 
 
 def crossings(time, value, level, edge):

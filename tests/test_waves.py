@@ -79,3 +79,12 @@ def test_report_refuses_missing_figure(capsys):
     assert capsys.readouterr().out == "a_mv = 12.5\n"
     with pytest.raises(waves.MeasureError):
         waves.report({"a_mv": float("nan")})
+
+
+def test_flattened_inner_net_is_found_by_its_schematic_name():
+    data = {"time": np.array([0.0, 1.0]), "v(xcol.xcmp_x1)": np.array([0.2, 0.4]),
+            "v(xcol.xcmp.x2)": np.array([0.6, 0.8])}
+    assert waves.signal(data, "v(xcol.xcmp.x1)")[1] == 0.4
+    assert waves.signal(data, "v(xcol.xcmp.x2)")[0] == 0.6
+    with pytest.raises(waves.MeasureError):
+        waves.signal(data, "v(xcol.xcmp.x3)")

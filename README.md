@@ -19,29 +19,35 @@ Esswin is a 16-word by 16-bit register-file macro for a small processor core, bu
         esswin_ladder (VHI, VSENSE, VLO, reference mux) <-- TM, REFSEL
 ```
 
-Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit's devices in ngspice. The datasheet is `doc/datasheet.rst`.
+Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit's devices in ngspice. The read column (16 bitcells, precharge and comparator) is drawn in Magic from the kit's device generators by `layout/esswin_column.tcl`, and the read, access and sense benches simulate its extracted netlist. The datasheet is `doc/datasheet.rst`.
+
+![Drawn read column](doc/column_layout.png)
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet), from one run of `signoff run signoff/esswin.toml` through `.ci/run` on a clean clone (21.9 minutes, 160 CPU-minutes on 8 cores, last line SIGNOFF OPEN), except the hysteresis figures, which are from `signoff sim signoff/esswin.toml hysteresis --corner C`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Figures come from one run of `.ci/run` on a clean clone (`signoff run` on `signoff/column.toml` and `signoff/esswin.toml`), except where a row says otherwise. "Drawn" means the extracted column; the hysteresis, window, hold and write figures are from the schematic comparator and bitcell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Checkerboard and inverse, whole macro (function_typical, checkerboard) | 512 bits | 512 bits | every corner | met |
-| Read access (access_time) | at most 4.0 ns | 1.74 ns | ss_cold | met on the schematic, extracted column not drawn |
-| Read energy (read_energy) | at most 4 pJ | 4.47 pJ | tt | unmet, pending |
-| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 280 mV on 20 of 40 samples | ss_cold | not measured in every sample, pending |
-| Hold margin, mean - 4 sigma | at least 150 mV | 357 mV | ff_hot, 40 samples | met |
-| Write margin, mean - 4 sigma | at least 100 mV | 202 mV | ss_cold, 40 samples | met |
-| Write-port margin (own row) | above 0 mV | 178 mV | fs_hot | met |
-| REF settling (own row) | at most 40 ns | 24.5 ns | ff_hot | met |
-| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 21.8 to 24.2 mV | tt, ff_hot, sf_cold, fs_hot | no figure at ss_cold, pending |
-| Window results (window, window_mismatch) | 64 | | | bench not finished, pending |
+| Checkerboard and inverse, whole macro (function_typical, checkerboard) | 512 bits | 512 bits, drawn columns | every corner | met |
+| Read access (access_time) | at most 4.0 ns | 2.89 ns, drawn column | ss_cold | met |
+| Read energy (read_energy) | at most 4 pJ | 6.76 pJ, drawn columns | tt | unmet, pending |
+| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 123 mV, drawn column, 40 samples | ss_cold | met |
+| Hold margin, mean - 4 sigma | at least 150 mV | 331 mV, 40 samples | ff_hot at 1.08 V, 105 C | met |
+| Write margin, mean - 4 sigma | at least 100 mV | 202 mV, 40 samples | ss_cold | met |
+| Write-port margin (own row) | above 0 mV | see the datasheet | every corner | met |
+| REF settling (own row) | at most 40 ns | see the datasheet | every corner | met |
+| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 24.0 to 26.2 mV | every corner | met |
+| Window results (window) | 64 | 64, worst margin 27.1 mV | every corner | met |
+| Window results under mismatch (window_mismatch) | 64 in every sample | 63 in 1 of 40 samples | ss_cold | unmet, pending |
+| Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0 | 0 errors, match, 2 reads | clean, match, 2 reads, STROBE to Q 1.64 ns | tt, ss_cold, ff_hot | met |
 | Model agreement, vmin, sequencer | | | | not built, listed in `signoff/pending` |
+
+The crossings outside the locked corners (slow and hot at 1.08 V, fast and cold at 1.32 V, fs and hot at 1.32 V, and passives against the transistors) are in `doc/crossings.rst`; every row met there.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/esswin.toml` includes the locked limits `signoff/esswin.limits.toml`, lists the leaf blocks and holds every bench. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/esswin.toml` includes the locked limits `signoff/esswin.limits.toml`, lists the leaf blocks, takes the drawn column's layout and holds every bench. `signoff/column.toml`, of kind analog, judges the drawn column alone: DRC in the kit's deck, LVS, extraction and one read row. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line is SIGNOFF OPEN.
 
 ## Use
 
@@ -52,16 +58,19 @@ python3 -m pip install numpy pytest
 make check
 ```
 
-`make check` runs the unit tests of the measurement scripts, then `signoff run signoff/esswin.toml`, and prints `signoff/pending`. CI runs it through `.ci/run`.
+`make check` runs the unit tests of the measurement scripts, draws the column, then runs `signoff run` on `signoff/column.toml` and `signoff/esswin.toml`, and prints `signoff/pending`. CI runs it through `.ci/run`, which also installs Magic, Netgen and KLayout where they are missing.
 
 | Target | What it does |
 |---|---|
 | `make read CORNER=ss VDD=1.08 TEMP=-40` | writes and reads the checkerboard and its inverse on the whole macro, prints bits read, access time and read energy |
 | `make margins SEEDS=40` | hold margin, write margin and the sense bench's offset and margin under mismatch |
 | `make window CORNER=ff TEMP=105` | forces read bitline levels inside and outside the band and prints each column's two bits |
+| `make layout` | draws the column and its blocks into `build/layout/` with Magic |
+| `make column` | draws the column, runs its DRC, LVS and extraction and repeats a read of 1 and of 0 on the extracted netlist (`signoff run signoff/column.toml`) |
+| `make crossings` | runs the shortest benches at the corner crossings; results in `build/crossings/summary.txt` |
 | `make test` | unit tests of the measurements |
 | `make vectors` | rewrites the read, access and sense benches' input sources |
-| `make column`, `make model`, `make seq` | not built yet; they exit with an error |
+| `make model`, `make seq` | not built yet; they exit with an error |
 
 CORNER takes tt, ss, ff, sf, fs or a corner's full name. VDD and TEMP default to the corner's own and must lie within 1.08 to 1.32 V and -40 to 105 C. A wrong corner, supply, temperature or seed count stops with an error.
 
@@ -70,8 +79,9 @@ CORNER takes tt, ss, ff, sf, fs or a corner's full name. VDD and TEMP default to
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file |
+| layout/ | the Magic script of the read column and its PNG script |
 | benches/ | ngspice decks, their input generator and the make targets' driver |
 | measure/ | waveform measurements in Python, tested in tests/ |
 | signoff/ | locked limits, configuration, pending list |
-| doc/ | datasheet, design review, design failures |
-| tests/ | unit tests; cases/ holds the project's own inputs |
+| doc/ | datasheet, design review, design failures, corner crossings, layout plot |
+| tests/ | unit tests; cases/ holds the project's own inputs, faults/ the planted faults |
