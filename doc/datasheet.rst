@@ -8,9 +8,14 @@ clocked StrongARM comparator against a sampled reference, and in test mode the
 same comparator checks the bitline against two window references with
 hysteresis, so a tester reads every column's bitline margin as two bits.
 
-Every figure here is from ngspice on the kit's devices, on the schematic with
-estimated wire loads. No block is drawn yet, so no figure is from an extracted
-layout. The run that made each figure is named beside it.
+Every figure here is from ngspice on the kit's devices. The read column (16
+bitcells, the precharge and the comparator) is drawn, and the read, access and
+sense benches simulate its netlist as extracted by Magic with wiring
+capacitance; the other blocks are simulated from their schematics, with
+estimated wire loads on the control nets. The hysteresis, window, settle, hold
+and write benches use the schematic comparator and bitcell. The run that made
+each figure is named beside it; "the CI run" is one run of ``.ci/run`` on a
+clean clone of commit 27e4ab1, whose circuits and benches this text describes.
 
 Ports
 -----
@@ -61,8 +66,16 @@ A read turns the precharge off, isolates each comparator's sampled reference
 and raises the read wordline. A stored 0 pulls the bitline down through the
 cell's read stack, and a stored 1 leaves it high. STROBE rises a fixed delay
 after CLK from a chain that starts with a copy of the decoder row, and the
-comparator's decision is held in a NAND latch that drives Q. The sense
+comparator's x1 and x2 each drive one inverter, whose outputs set a NOR latch
+that holds the decision and drives Q. The sense
 reference is 9/12 of VDD, so the read-1 side has VDD/4 of room.
+
+Each comparator samples REF onto its own capacitor while the precharge is on
+and isolates it when the read starts, so the decision's kick is common to the
+bitline and the sampled reference. The capacitor (two junction devices and a
+trim gate) matches the extracted bitline outside the comparator within 1% at
+tt, ss_cold and ff_hot. A PMOS holds the latch's tail node at VDD before
+STROBE, so the falling bitline does not drag the sampled reference.
 
 In test mode the reference is VHI (10/12 of VDD) or VLO (8/12 of VDD), and a
 second input pair enabled by TM adds current on the side of the held decision.
@@ -74,13 +87,15 @@ Results
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ff_hot (ff, 1.32 V, 105 C, bcs passives), sf_cold (1.08 V, -40 C) and fs_hot
-(1.08 V, 105 C).
+(1.08 V, 105 C). All figures in this section are from the CI run unless a line
+says otherwise.
 
-Read bench: the whole macro from a supply ramp, 49 cycles. The checkerboard is
-written to every row, the inverse is written to row r while row r + 1 is read,
-and every row is read again. Inputs hold their value only from 0.3 ns before
-to 0.3 ns after each edge. Run: ``signoff sim signoff/esswin.toml read
---corner C``.
+Read bench: the whole macro with its 16 drawn columns, from a supply ramp, 49
+cycles. The checkerboard is written to every row, the inverse is written to
+row r while row r + 1 is read, and every row is read again. In those cycles
+every input holds its value only from 0.3 ns before to 0.3 ns after each edge.
+Energy is taken over the last 15 read-only cycles, in which every input changes
+at most once, 0.3 ns after the edge, and every Q bit toggles.
 
 .. list-table::
    :header-rows: 1
@@ -91,30 +106,54 @@ to 0.3 ns after each edge. Run: ``signoff sim signoff/esswin.toml read
      - Energy per read (pJ, limit 4 at tt)
    * - tt
      - 512
-     - 1.17
-     - 3.88
+     - 1.89
+     - 6.76
    * - ss_cold
      - 512
-     - 1.90
-     - 3.03
+     - 3.08
+     - 5.35
    * - ff_hot
      - 512
-     - 0.85
-     - 5.13
+     - 1.34
+     - 8.71
+   * - sf_cold
+     - 512
+     - 2.34
+     - 5.42
+   * - fs_hot
+     - 512
+     - 2.43
+     - 5.49
 
-These figures are from ``signoff sim`` runs made while the comparator and the
-ladder were still changing. The CI run of ``signoff run`` on the present
-blocks gave 512 bits at every corner, 1.74 ns worst access in the access bench
-(ss_cold) and 4.47 pJ per read at tt, over the 4 pJ limit. The read energy
-row stands unmet in ``signoff/pending``. The energy counts
-the macro's whole supply over the final read-only cycles, with the read
-address inverted outside its setup and hold window, so it includes the input
-latches toggling twice a cycle and the ladder's 62 uA.
+The read energy misses its limit on the drawn columns and stands in
+``signoff/pending``. The drawn comparator carries 267 fF of wiring, 12 to 16 fF
+on each net, which every read switches in all 16 columns. The split by block
+below is from a run of the same bench at tt with each block on its own supply,
+every block on its schematic and the column without wiring capacitance, so it
+shows where the energy goes and not the drawn figure. That run gave 4.01 pJ in
+all.
 
-Access bench: the sensed column between two neighbours reading the opposite
-data, the other 13 columns as wordline loads, row 15 after row 0 and back, and
-a write of opposite data to row 3 in the same cycle. Run: ``signoff sim
-signoff/esswin.toml access --corner C``.
+.. list-table::
+   :header-rows: 1
+
+   * - Block (schematic, tt)
+     - Energy per read (pJ)
+   * - 16 comparators
+     - 1.63
+   * - control (clock, latch enable, phases, precharge enable, replica, strobe)
+     - 1.39
+   * - ladder (string current)
+     - 0.38
+   * - read decoder
+     - 0.29
+   * - bitcells and precharge of 16 columns
+     - 0.25
+   * - write drivers and write decoder
+     - 0.07
+
+Access bench: the drawn column between two drawn neighbours reading the
+opposite data, the other 13 columns as wordline loads, row 15 after row 0 and
+back, and a write of opposite data to row 3 in the same cycle.
 
 .. list-table::
    :header-rows: 1
@@ -122,64 +161,47 @@ signoff/esswin.toml access --corner C``.
    * - Corner
      - Access, CLK to Q (ns, limit 4.0)
    * - tt
-     - 1.16
+     - 1.76
    * - ss_cold
-     - 1.87
+     - 2.89
    * - ff_hot
-     - 0.85
+     - 1.25
    * - sf_cold
-     - 1.48
+     - 2.20
    * - fs_hot
-     - 1.51
+     - 2.28
 
-In the CI run the sense row at ss_cold over 40 samples was measured in 20
-samples only, with margins of 288 to 341 mV (mean 315 mV, sigma 11.8 mV). In
-17 samples the probes' decisions were not in order of the bitline-to-reference
-difference at the strobe, and in 3 the operating point failed, so the row
-stands in ``signoff/pending``.
+Drawn column alone (``signoff run signoff/column.toml``): DRC with no error in
+the kit's deck, LVS match and capacitance extraction for the bitcell, the
+precharge, the comparator and the column; a read of 1 and of 0 on the
+extracted column at tt, ss_cold and ff_hot, with STROBE to Q 0.66 to 1.64 ns
+(worst at ss_cold, own limit 2.75 ns, the 4.0 ns access less the 1.25 ns from
+CLK to STROBE). The extracted bitline outside the comparator is 31.5 fF and the
+sampled reference 31.6 to 31.8 fF (+0.4 to +1.0%). The column is 11241 um2,
+the bitcell 170.7 um2 and the comparator 4038 um2.
 
-Sense bench: rows 0 (1) and 1 (0) are read, then row 0 is read eight times
-with its bitline forced to stepped levels through a switch that opens after
-the precharge lets go, coarse then fine, which finds the comparator's own trip
-point on its floating bitline. Each read is judged against the reference it
-sampled, moved by the comparator's offset. The cells' states are set by
-``.ic`` and the run starts from an operating point. Run: ``signoff sim
-signoff/esswin.toml sense --corner C --samples 0``.
+Sense bench: the drawn column with the decoder, the control and the ladder,
+from a supply ramp, with the cells written through the write port. Rows 0 (1)
+and 1 (0) are read, then row 0 is read twelve times with its bitline held at a
+level from the end of the previous read until 0.15 ns before STROBE, first in
+16 mV steps and then in 2 mV steps, so that the comparator decides on a
+floating bitline with its own kick. Levels are read 0.1 ns before STROBE, and
+each read is judged against the trip point of its own sample. Over 40 samples
+at ss_cold the margin (the worse of the two sides) is 203 mV mean with 26.7 mV
+sigma, so mean - 3 sigma is 123 mV against a limit of 60 mV. Every sample gave
+a figure. The trip point lies -46 to +12 mV from the sampled reference, with
+12.6 mV sigma, because the keeper lifts the floating bitline while the latch
+decides. The bench's level error is 4 to 6 mV, from the keeper's current
+through the level switch, and the sampled reference sits 27 to 32 mV below
+REF before STROBE on the drawn column.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Margin (mV)
-     - Read-1 side (mV)
-     - Read-0 side (mV)
-     - Offset (mV)
-   * - tt
-     - 323
-     - 323
-     - 719
-     - -20
-   * - ss_cold
-     - 305
-     - 305
-     - 578
-     - -22
-
-The offset without mismatch is the sampling capacitor's shortfall against the
-bitline: an AC run at tt gave 22.9 fF on the bitline and 18.5 fF on the
-sampled reference, so the common kick of the strobe pulls the reference
-further down. ``kick_mv`` is taken 0.4 ns after the strobe, after the
-decision, and is an upper bound of the differential kick.
-
-Hold and write benches: butterfly of the whole cell with its storage nodes
-forced from the bench, and the highest WBL level that flips the cell. Runs:
-``signoff sim signoff/esswin.toml hold --corner C --samples 40`` and ``write
---corner ss_cold --samples 40``.
+Hold and write benches: butterfly of the schematic bitcell with its storage
+nodes forced from the bench, and the highest WBL level that flips the cell.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, at 1.08 V and 105 C
      - Hold mean (mV)
      - Hold sigma (mV)
      - Hold mean - 4 sigma (mV, limit 150)
@@ -204,36 +226,60 @@ forced from the bench, and the highest WBL level that flips the cell. Runs:
      - 6.6
      - 362.5
 
-The hold rows are at 1.08 V and 105 C at every corner. The write margin at
-ss_cold is 285.8 mV mean and 20.9 mV sigma, 202.2 mV at mean - 4 sigma against
-a limit of 100 mV. The write-port margin, with the write wordline and both
-write bitlines high, is 178 mV at fs_hot and more elsewhere (limit above 0).
+The write margin at ss_cold is 285.8 mV mean and 20.9 mV sigma, 202.2 mV at
+mean - 4 sigma against a limit of 100 mV. The write-port margin, with the write
+wordline and both write bitlines high, is 178 to 266 mV over the five
+corners, worst at fs_hot (own limit above 0).
 
-Settle bench: ladder, mux and decoupling with 16 comparators sampling REF every
-cycle, REFSEL stepped both ways in test mode. Run: ``signoff sim
-signoff/esswin.toml settle --corner C --samples 0``.
+Hysteresis bench: the schematic comparator on a bitline of 16 read ports, the
+precharge and keeper and wire, with the ladder and the control. Every sweep
+starts about 40 mV from its trip point after REF has settled.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Settle (ns, limit 40)
-     - Ladder current (uA)
+     - Hysteresis at VHI / VLO (mV, limit 15 to 50)
+     - Sense trip after preset 0 / 1 (mV)
+     - Decision at 2 mV (ns)
    * - tt
-     - 7.8
-     - 62.5
+     - 24.1 / 26.0
+     - -0.11 / -0.10
+     - 0.35
    * - ss_cold
-     - 18.7
-     - 51.5
+     - 24.0 / 25.4
+     - -1.18 / -1.03
+     - 0.64
    * - ff_hot
-     - 14.7
-     - 75.4
+     - 26.0 / 26.2
+     - 2.05 / 2.06
+     - 0.27
    * - sf_cold
-     - 10.9
-     - 56.7
+     - 24.1 / 25.6
+     - -0.55 / -1.04
+     - 0.48
    * - fs_hot
-     - 8.5
-     - 55.4
+     - 24.1 / 24.7
+     - 0.33 / 0.37
+     - 0.45
+
+Window bench: 16 schematic comparators on their bitline loads, the ladder and
+the control, four groups of four columns at 50 mV inside and outside VHI and
+VLO, each read 30 ns after its preset. Every corner gives 64 correct results of
+64, with worst margins of 27.1 mV (ff_hot) to 29.1 mV (fs_hot) and every level
+within 1.4 mV of its target. Over 40 samples at ss_cold, 38 give 64, sample
+24 gives 63 (its column 0 reads 0 at VHI + 50 mV after a preset 0) and sample
+6 stops with too small a time step in the clock driver at 2.5 ns. The row
+window_mismatch stands in ``signoff/pending``. A run of one comparator alone
+outside the benches gave an offset sigma of 4.70 mV at ss_cold over 40 seeds.
+
+Settle bench: the ladder, the mux and the decoupling with 16 schematic
+comparators sampling REF every cycle, REFSEL stepped both ways in test mode.
+REF settles within 1 mV of a new tap in 28.5 to 29.6 ns over the five corners
+(own limit 40 ns; the sequencer waits 60 ns).
+
+The corner crossings outside CI are in the document Corner crossings; every
+row met there.
 
 Noise
 -----
@@ -244,26 +290,33 @@ No ``.noise`` estimate of the comparator's input noise has been run yet.
 CPU time
 --------
 
+Times are per run, on 8 cores shared by all runs of the CI run, which took 34
+minutes of wall time in all (the aim is 30).
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU time of one run
    * - read
-     - 12.5 min at tt, 10 min at ss_cold (with ``uic``)
+     - 12 to 20 min a corner
    * - access
-     - 1.5 min at tt
+     - about 2 min a corner
    * - sense
-     - 1 min a sample at tt and ss_cold
+     - about 2 min a sample
+   * - hysteresis
+     - about 5 min a corner
+   * - window
+     - about 1 to 1.5 min a corner or sample
    * - hold, write
-     - about 1 s a sample
+     - a few seconds a sample
    * - settle
-     - 1.6 to 1.9 min a corner
+     - about 2 min a corner
 
 Not yet built
 -------------
 
-The drawn column and its extraction, the real-number model and the vmin
-figure, the sequencer with its bench and flow, the four planted faults and the
-own script of two layout rules are not built. They stand in
-``signoff/pending`` with their reasons.
+The real-number model and the vmin figure, the sequencer with its bench and
+flow, and the planted faults in the hysteresis and in the logic are not built.
+They stand in ``signoff/pending`` with their reasons, beside the read energy
+and the window under mismatch.

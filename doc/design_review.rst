@@ -133,7 +133,7 @@ schematic, or the CI run of ``signoff run``.
        sigma from the upper threshold at ff_hot.
      - Larger input pair and latch devices sized for matching.
      - Hysteresis and window benches at five corners, window over 40 samples
-       at ss_cold. Result: offset sigma 4.70 mV at ss_cold over 40 seeds, from a run of the comparator alone outside the benches; window thresholds within 17.8 mV of their references at every corner in the CI run. window_mismatch gives 63 in one of 40 samples and is pending.
+       at ss_cold. Result: offset sigma 4.70 mV at ss_cold over 40 seeds, from a run of the comparator alone outside the benches; window thresholds within 17.8 mV of their references at every corner in the CI run. window_mismatch misses in two of 40 samples and is pending.
    * - FR-4
      - medium
      - The held decision moved the sense trip point by 2 to 6 mV.
@@ -164,7 +164,7 @@ schematic, or the CI run of ``signoff run``.
        ramp, not the forced level.
      - Each level printed beside its two bits, within 2 mV of its target.
      - Window bench at five corners and 40 samples at ss_cold. Result:
-       64 of 64 at five corners, worst margins 27.1 to 29.1 mV, levels within 1.4 mV of target (CI run); 63 in one of 40 samples, pending.
+       64 of 64 at five corners, worst margins 27.1 to 29.1 mV, levels within 1.4 mV of target (CI run); under mismatch 63 in sample 24 and a time-step stop in sample 6, pending.
    * - FR-9
      - low
      - The common-mode kick is 200 to 280 mV; its differential part is 4 to

@@ -25,7 +25,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone (`signoff run` on `signoff/column.toml` and `signoff/esswin.toml`), except where a row says otherwise. "Drawn" means the extracted column; the hysteresis, window, hold and write figures are from the schematic comparator and bitcell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Figures come from one run of `.ci/run` on a clean clone of commit 27e4ab1 (`signoff run` on `signoff/column.toml`, SIGNOFF PASS, and on `signoff/esswin.toml`, SIGNOFF OPEN with the rows of `signoff/pending`; 34 minutes on 8 cores). "Drawn" means the extracted column; the hysteresis, window, hold and write figures are from the schematic comparator and bitcell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -33,13 +33,13 @@ Figures come from one run of `.ci/run` on a clean clone (`signoff run` on `signo
 | Read access (access_time) | at most 4.0 ns | 2.89 ns, drawn column | ss_cold | met |
 | Read energy (read_energy) | at most 4 pJ | 6.76 pJ, drawn columns | tt | unmet, pending |
 | Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 123 mV, drawn column, 40 samples | ss_cold | met |
-| Hold margin, mean - 4 sigma | at least 150 mV | 331 mV, 40 samples | ff_hot at 1.08 V, 105 C | met |
+| Hold margin, mean - 4 sigma | at least 150 mV | 357 mV, 40 samples | ff_hot at 1.08 V, 105 C | met |
 | Write margin, mean - 4 sigma | at least 100 mV | 202 mV, 40 samples | ss_cold | met |
-| Write-port margin (own row) | above 0 mV | see the datasheet | every corner | met |
-| REF settling (own row) | at most 40 ns | see the datasheet | every corner | met |
+| Write-port margin (own row) | above 0 mV | 178 mV | fs_hot | met |
+| REF settling (own row) | at most 40 ns | 29.6 ns | tt | met |
 | Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 24.0 to 26.2 mV | every corner | met |
 | Window results (window) | 64 | 64, worst margin 27.1 mV | every corner | met |
-| Window results under mismatch (window_mismatch) | 64 in every sample | 63 in 1 of 40 samples | ss_cold | unmet, pending |
+| Window results under mismatch (window_mismatch) | 64 in every sample | 63 in sample 24, no figure in sample 6 (time step), 64 in the other 38 | ss_cold | unmet, pending |
 | Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0 | 0 errors, match, 2 reads | clean, match, 2 reads, STROBE to Q 1.64 ns | tt, ss_cold, ff_hot | met |
 | Model agreement, vmin, sequencer | | | | not built, listed in `signoff/pending` |
 
