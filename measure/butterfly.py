@@ -43,15 +43,11 @@ def _gap(forced, qb_of_q, q_of_qb):
     return u, np.interp(u, ua, va) - np.interp(u, ub, vb)
 
 
-def lobes(forced, qb_of_q, q_of_qb):
-    """Sides of the largest squares in the q = 0 and q = 1 lobes, in volts."""
-    u, gap = _gap(forced, qb_of_q, q_of_qb)
-
+def _lobes(gap):
+    """Lobe sides from the gap, or None where the pair holds one state only."""
     # the metastable point is where the gap falls through zero; stable
     # points cross the other way
     falling = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
-    if falling.size == 0:
-        raise MeasureError("no metastable point: the pair holds one state only")
     best = None
     for index in falling:
         zero = index + 1
@@ -61,16 +57,13 @@ def lobes(forced, qb_of_q, q_of_qb):
     return best
 
 
-def missing_lobe(forced, qb_of_q, q_of_qb):
+def _missing_lobe(gap):
     """Negative margin of a pair that holds one state only, in volts.
 
     It is the side of the smallest square of noise that gives the pair a
     metastable point again: the smallest shift of the gap that makes it fall
     through zero somewhere.
     """
-    u, gap = _gap(forced, qb_of_q, q_of_qb)
-    if np.any((gap[:-1] > 0) & (gap[1:] <= 0)):
-        raise MeasureError("the pair has a metastable point")
     shifts = []
     earlier_high = np.maximum.accumulate(gap)[:-1] > gap[1:]
     later_low = np.minimum.accumulate(gap[::-1])[::-1][1:] < gap[:-1]
@@ -81,12 +74,17 @@ def missing_lobe(forced, qb_of_q, q_of_qb):
     return -float(min(shifts)) / ROOT2
 
 
+def lobes(forced, qb_of_q, q_of_qb):
+    """Sides of the largest squares in the q = 0 and q = 1 lobes, in volts."""
+    best = _lobes(_gap(forced, qb_of_q, q_of_qb)[1])
+    if best is None:
+        raise MeasureError("no metastable point: the pair holds one state only")
+    return best
+
+
 def margin(forced, qb_of_q, q_of_qb):
     """Side of the largest square in the smaller lobe, in volts; negative
     where the pair holds one state only."""
-    try:
-        return min(lobes(forced, qb_of_q, q_of_qb))
-    except MeasureError as error:
-        if not str(error).startswith("no metastable point"):
-            raise
-    return missing_lobe(forced, qb_of_q, q_of_qb)
+    gap = _gap(forced, qb_of_q, q_of_qb)[1]
+    best = _lobes(gap)
+    return min(best) if best is not None else _missing_lobe(gap)
