@@ -52,7 +52,7 @@ XS_WWL15 s_wwln wwl15 vdrv 0 tb_drive
 
 * probe levels, one a cycle from the third read on, each changed 2 ns before
 * its edge
-.param first=0.8 base=0.8 step=0.008
+.param first=0.8 base=0.8 step=0.008 correction=0
 VLEVEL level 0 pwl(0 {first} 92.95n {first} 93.05n {base+0*step} 97.95n {base+0*step} 98.05n {base+1*step} 102.95n {base+1*step} 103.05n {base+2*step} 107.95n {base+2*step} 108.05n {base+3*step} 112.95n {base+3*step} 113.05n {base+4*step} 117.95n {base+4*step} 118.05n {base+5*step} 122.95n {base+5*step} 123.05n {base+6*step} 127.95n {base+6*step} 128.05n {base+7*step} 132.95n {base+7*step} 133.05n {base+8*step} 137.95n {base+8*step} 138.05n {base+9*step} 142.95n {base+9*step} 143.05n {base+10*step})
 
 * level switch, on from the end of the previous read until 0.15 ns before
@@ -71,6 +71,11 @@ XFORCEB force force_b vdrv 0 tb_inv
 xpull switch 0 vhv vhv sg13_hv_pmos w=0.3u l=2u
 xdrop switch force_b 0 0 sg13_hv_nmos w=10u l=0.45u
 xsn level switch rbl 0 sg13_hv_nmos w=3u l=0.45u
+
+* the release and the keeper move the floating bitline by a few mV before the
+* strobe. the fine sweep's source sits that much below its target, as measured
+* near the estimate in the coarse sweep, and target is the level aimed at
+BTARGET target 0 v=v(level)+{correction}
 
 * the other 15 columns as gate loads on each read wordline
 .subckt tb_wordline_load rwl vss
@@ -128,7 +133,7 @@ CQ q 0 15f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(vddm) v(rbl) v(strobe) v(switch) v(q) v(ref) v(level) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
+save v(clk) v(vddm) v(rbl) v(strobe) v(switch) v(q) v(ref) v(level) v(target) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
 
 * strobe delay from the read of row 0, once the ladder has settled. loop state
 * and levels live in the const plot, because every tran makes a new plot
@@ -140,6 +145,8 @@ let base_level = sense
 let estimate = sense
 let level_at = sense
 let index = 0
+let correction = 0
+let near = 0
 tran 20p 84n 0 100p uic
 meas tran clock_at when v(clk)=$&const.half rise=1
 meas tran strobe_at when v(strobe)=$&const.half rise=1
@@ -156,7 +163,7 @@ alterparam base = $&const.base_level
 alterparam step = 0.016
 reset
 tran 20p $&run_stop 0 100p uic
-wrdata sense_coarse.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
+wrdata sense_coarse.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(target) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
 
 * the trip estimate is half a step above the last level read as 0
 let const.estimate = const.first_level - 0.008
@@ -174,14 +181,36 @@ while const.index < 12
   let const.index = const.index + 1
 end
 
+* release error: bitline less its source 0.1 ns before the strobe, averaged
+* over the coarse probes within 24 mV of the estimate
+let const.index = 0
+while const.index < 12
+  let const.level_at = const.first_level
+  if const.index > 0
+    let const.level_at = const.base_level + 0.016 * (const.index - 1)
+  end
+  if abs(const.level_at - const.estimate) < 0.024
+    let edge = 1e-9 * (80 + 5 * (const.index + 2))
+    meas tran probe_strobe when v(strobe)=$&const.half rise=1 td=$&edge
+    let before = probe_strobe - 0.1e-9
+    meas tran probe_rbl find v(rbl) at=$&before
+    meas tran probe_level find v(level) at=$&before
+    let const.correction = const.correction + probe_rbl - probe_level
+    let const.near = const.near + 1
+  end
+  let const.index = const.index + 1
+end
+let const.correction = const.correction / const.near
+
 * fine: one read 40 mV below the estimate, then 2 mV steps across it
-let const.first_level = const.estimate - 0.04
-let const.base_level = const.estimate - 0.01
+let const.first_level = const.estimate - 0.04 - const.correction
+let const.base_level = const.estimate - 0.01 - const.correction
 alterparam first = $&const.first_level
 alterparam base = $&const.base_level
 alterparam step = 0.002
+alterparam correction = $&const.correction
 reset
 tran 20p $&run_stop 0 100p uic
-wrdata sense_fine.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
+wrdata sense_fine.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(target) v(xcol.xcmp.ref_sample) v(xcol.xcmp.x1) v(xcol.xcmp.x2)
 .endc
 .end

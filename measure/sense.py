@@ -34,9 +34,9 @@ def decision(data, cycle):
 
 
 def level_error(data):
-    """Worst distance of a forced bitline from its source before the strobe."""
-    return max(abs(before_strobe(data, cycle, "v(rbl)") - before_strobe(data, cycle, "v(level)"))
-               for cycle in pattern.SENSE_PROBE_CYCLES)
+    """Worst signed distance of a forced bitline from its target before the strobe."""
+    return max((before_strobe(data, cycle, "v(rbl)") - before_strobe(data, cycle, "v(target)")
+                for cycle in pattern.SENSE_PROBE_CYCLES), key=abs)
 
 
 def trip_point(coarse, fine):
@@ -99,7 +99,8 @@ def measure_sense(coarse, fine):
         "offset_mv": offset * 1e3,
         "kick_mv": kick(nearest) * 1e3,
         "disorder_mv": disorder * 1e3,
-        "level_error_mv": max(level_error(coarse), level_error(fine)) * 1e3,
+        "level_error_mv": level_error(fine) * 1e3,
+        "coarse_level_error_mv": level_error(coarse) * 1e3,
         "sample_one_mv": sample_one * 1e3,
         "sample_zero_mv": sample_zero * 1e3,
     }

@@ -7,12 +7,13 @@ VDD = 1.2
 REFERENCE = 0.9
 
 
-def run(probe_levels, probe_bits, one=1.15, zero=0.5, kick=0.0, error=0.0, sample_drop=0.0):
+def run(probe_levels, probe_bits, one=1.15, zero=0.5, kick=0.0, error=0.0, sample_drop=0.0, correction=0.0):
     """Reads of 1 and 0, then probe reads at the given levels.
 
     Each level holds until its strobe, the sampled reference sits sample_drop
-    below REF, the forced bitline misses its source by error, and kick moves
-    the bitline between the strobe and the decision.
+    below REF, the forced bitline misses its target by error, the source sits
+    correction below the target, and kick moves the bitline between the strobe
+    and the decision.
     """
     levels = {pattern.SENSE_ONE_CYCLE: one, pattern.SENSE_ZERO_CYCLE: zero}
     bits = {pattern.SENSE_ONE_CYCLE: 1, pattern.SENSE_ZERO_CYCLE: 0}
@@ -38,7 +39,7 @@ def run(probe_levels, probe_bits, one=1.15, zero=0.5, kick=0.0, error=0.0, sampl
         output[(time >= fire + 0.2e-9) & (time < edge + 2.5e-9)] = 0.0
         q[time >= fire + 0.3e-9] = VDD * bits[cycle]
     return {"time": time, "v(clk)": strobe, "v(vddm)": np.full_like(time, VDD), "v(rbl)": rbl,
-            "v(level)": source, "v(strobe)": strobe, "v(q)": q, "v(ref)": np.full_like(time, REFERENCE),
+            "v(level)": source - correction, "v(target)": source, "v(strobe)": strobe, "v(q)": q, "v(ref)": np.full_like(time, REFERENCE),
             "v(xcol.xcmp.ref_sample)": np.full_like(time, REFERENCE - sample_drop),
             "v(xcol.xcmp.x1)": x1, "v(xcol.xcmp.x2)": x2}
 
@@ -66,12 +67,15 @@ def test_worse_side_is_taken_in_either_order():
 
 def test_level_error_and_sampled_reference_are_signed_and_sized():
     figures = sense.measure_sense(run(*COARSE, error=0.004, sample_drop=0.02),
-                                  run(*FINE, error=0.002, sample_drop=0.02))
-    assert figures["level_error_mv"] == pytest.approx(4.0, abs=0.05)
+                                  run(*FINE, error=-0.002, sample_drop=0.02, correction=0.004))
+    # the fine sweep's error is taken against its target, not its shifted source
+    assert figures["level_error_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["coarse_level_error_mv"] == pytest.approx(4.0, abs=0.05)
     assert figures["sample_one_mv"] == pytest.approx(-20.0, abs=0.05)
     assert figures["sample_zero_mv"] == pytest.approx(-20.0, abs=0.05)
-    # the trip is placed against the sampled reference
-    assert figures["offset_mv"] == pytest.approx(25.0, abs=0.1)
+    # the trip is placed by the bitline's own level against the sampled
+    # reference: fine probes at 0.900 and 0.902 V against 0.880 V
+    assert figures["offset_mv"] == pytest.approx(21.0, abs=0.1)
 
 
 @pytest.mark.parametrize("size", [-0.02, 0.01])
@@ -122,9 +126,10 @@ def test_wrong_read_fails():
         sense.measure_sense(run(*COARSE), bad)
 
 
-def test_missing_vector_fails():
+@pytest.mark.parametrize("name", ["v(target)", "v(rbl)"])
+def test_missing_vector_fails(name):
     fine = run(*FINE)
-    del fine["v(level)"]
+    del fine[name]
     with pytest.raises(waves.MeasureError):
         sense.measure_sense(run(*COARSE), fine)
 
