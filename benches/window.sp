@@ -127,13 +127,13 @@ CWPH wph 0 30f
 CWIDLE widle 0 30f
 CREF ref 0 20f
 
-* trapezoidal at 1e-3 runs three times faster than gear at 1e-4; the levels lie
-* 50 mV from each reference, well clear of its error. every supply starts at 0 V,
-* so the all-zero start of uic is the true one; from the operating point the run
-* stopped at 0.5 ns at sf_cold, its timestep too small in the clock driver.
-* a 1 TOhm shunt on every node carries the trapezoidal steps through the supply
-* ramp, where sample 6 at ss_cold stopped at 2.5 ns in the clock driver without it
-.option method=trap reltol=1e-3 rshunt=1e12
+* gear at 1e-3 takes about a tenth longer than trapezoidal at 1e-3, whose steps
+* stopped too small in the clock driver during the supply ramp in 2 of 40
+* samples at ss_cold, with or without a shunt on every node. the levels lie 50 mV
+* from each reference, well clear of the looser tolerance. every supply starts
+* at 0 V, so the all-zero start of uic is the true one; from the operating point
+* the run stopped at 0.5 ns at sf_cold, its timestep too small in the clock driver
+.option method=gear reltol=1e-3
 .tran 100p 425n 0 1n uic
 .control
 save v(vdd) v(clk) v(strobe) v(ref) v(tm) v(refsel) v(pval) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rbl4) v(rbl5) v(rbl6) v(rbl7) v(rbl8) v(rbl9) v(rbl10) v(rbl11) v(rbl12) v(rbl13) v(rbl14) v(rbl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xc0.ref_sample) v(xc1.ref_sample) v(xc2.ref_sample) v(xc3.ref_sample) v(xc4.ref_sample) v(xc5.ref_sample) v(xc6.ref_sample) v(xc7.ref_sample) v(xc8.ref_sample) v(xc9.ref_sample) v(xc10.ref_sample) v(xc11.ref_sample) v(xc12.ref_sample) v(xc13.ref_sample) v(xc14.ref_sample) v(xc15.ref_sample) v(xc0.x1) v(xc0.x2) v(xc1.x1) v(xc1.x2) v(xc2.x1) v(xc2.x2) v(xc3.x1) v(xc3.x2) v(xc4.x1) v(xc4.x2) v(xc5.x1) v(xc5.x2) v(xc6.x1) v(xc6.x2) v(xc7.x1) v(xc7.x2) v(xc8.x1) v(xc8.x2) v(xc9.x1) v(xc9.x2) v(xc10.x1) v(xc10.x2) v(xc11.x1) v(xc11.x2) v(xc12.x1) v(xc12.x2) v(xc13.x1) v(xc13.x2) v(xc14.x1) v(xc14.x2) v(xc15.x1) v(xc15.x2)
