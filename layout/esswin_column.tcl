@@ -11,7 +11,7 @@ set comparator_devices {
     xsamplep   p 0.3  0.13 1 REF        PCHB       ref_sample
     xcjunction1 n 4.0 0.13 2 ref_sample VSS        ref_sample
     xcjunction2 n 4.0 0.13 2 ref_sample VSS        ref_sample
-    xcgate     n 1.0  0.85 1 VSS        ref_sample VSS
+    xcgate     n 1.0  1.05 1 VSS        ref_sample VSS
     xtail      n 3.0  0.13 2 common     STROBE     VSS
     xresetc    p 2.0  0.13 2 common     STROBE     VDD
     xin1       n 8.0  0.3  4 d1         RBL        common
@@ -70,22 +70,19 @@ set comparator_devices {
     xqoutp     p 1.6  0.13 1 Q          qb         VDD
 }
 
-# comparator rows, bottom up, the input pair nearest the bitline; name/k is one
-# finger of a device, dummy:n:w:l a dummy. the inverters that read x1 and x2 sit
-# at the ends of the latch halves, the decision latch and the gates that read it
-# in the two rows below, and the preset and test-mode logic, which is static
-# during a read, in the two rows at the bottom
+# comparator rows, bottom up; name/k is k single fingers of a device, name:k one
+# device of k fingers on shared diffusion, dummy:n:w:l a dummy
 set comparator_rows {
-    {ptap xnor1na xnor0na xtminvn xprbn xpvbn xpsetna xpsetnb xpclrna xpclrnb ptap}
-    {ntap xnor1pa xnor0pa xtminvp xprbp xpvbp xpsetpa xpsetpb xpclrpa xpclrpb ntap}
-    {ptap xqoutn xqinvn xstna xstnc xnor0nb xstnb xsbnb xnor1nb xsbnc xsbna ptap}
-    {ntap xqoutp xqinvp xstpa xstpb xnor0pb xnor1pb xsbpb xsbpa ntap}
-    {ntap xsetp dummy:p:0.3:0.2 xlatchp1/1 xlatchp2/1 xlatchp2/1 xlatchp1/1 dummy:p:0.3:0.2
-     xrstp xresetx1 xresetx2 xresetd1 xresetd2 xresetc xsamplep xpchinvp ntap}
-    {ptap xsetn dummy:n:1.2:0.2 xlatchn1/1 xlatchn2/1 xlatchn2/1 xlatchn1/1 dummy:n:1.2:0.2
-     xrstn dummy:n:2.0:0.3 xin1/1 xin2/1 xin2/1 xin1/1 xin1/1 xin2/1 xin2/1 xin1/1 dummy:n:2.0:0.3
-     ptap xtail xsamplen xpchinv xcjunction1 xcgate xcjunction2 dummy:n:0.15:0.9 xhgate1 xhyst1
-     xhyst2 xhgate2 dummy:n:0.15:0.9 ptap}
+    {ptap xnor0na xnor1na xpclrnb xpclrna xpsetnb xpsetna xtminvn xpvbn xprbn
+     xprbp xpvbp xtminvp xpsetpa xpsetpb xpclrpa xpclrpb xnor1pa xnor0pa ntap}
+    {ptap xsbnc xnor1nb xsbna xsbnb xstnb xstna xnor0nb xstnc xqoutn xqinvn
+     xqinvp xqoutp xstpa xstpb xnor0pb xsbpb xsbpa xnor1pb ntap}
+    {ntap xsetp xresetx1 dummy:p:0.3:0.2 xlatchp1/1 xlatchp2/1 xlatchp2/1 xlatchp1/1 dummy:p:0.3:0.2
+     xresetx2 xrstp xresetd1 xresetd2 xresetc:2 ntap}
+    {ptap xsetn dummy:n:1.2:0.2 xlatchn1/1 xlatchn2/1 xlatchn2/1 xlatchn1/1 dummy:n:1.2:0.2 xrstn
+     xhgate1 xhyst1 xhyst2 xhgate2 ptap}
+    {ptap dummy:n:2.0:0.3 xin1:2 xin2:2 xin2:2 xin1:2 dummy:n:2.0:0.3 xtail:2 ptap xcjunction1:2 xcgate
+     xcjunction2:2 xsamplen xpchinv xpchinvp xsamplep ntap}
 }
 
 set bitcell_devices {
@@ -128,6 +125,7 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -136,13 +134,16 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# one generator device; its terminal offsets are read once per size from the D, S and G labels
-proc device {cell name type w l x y} {
+# one generator device; its terminal offsets are read once per size from the D, S and G
+# labels. with several fingers the contacts alternate drain, source, drain from the left,
+# at the pitch between the first drain and the first shared source
+proc device {cell name type w l nf x y} {
     global offsets
+    set key $type/$w/$l/$nf
+    if {$::dry && [info exists offsets($key)]} {return $offsets($key)}
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l $l nf 1 guard 0 \
-        topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 1
-    set key $type/$w/$l
+    magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l $l nf $nf guard 0 \
+        topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 1 conn_gates [expr {$nf > 1}]
     if {![info exists offsets($key)]} {
         set def [instance list celldef $name]
         load $def
@@ -150,7 +151,8 @@ proc device {cell name type w l x y} {
         set bbox [box values]
         set result [list [expr {[lindex $bbox 2] - [lindex $bbox 0]}] \
                          [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
-        foreach label {D G S} {
+        set labels [expr {$nf == 1 ? {D G S} : {D0 G S1}}]
+        foreach label $labels {
             findlabel $label
             set at [box values]
             lappend result [expr {[lindex $at 0] - [lindex $bbox 0]}] \
@@ -158,6 +160,10 @@ proc device {cell name type w l x y} {
         }
         load $cell
         set offsets($key) $result
+    }
+    if {$::dry} {
+        select cell $name
+        delete
     }
     return $offsets($key)
 }
@@ -186,6 +192,12 @@ proc place_row {cell devices items x y} {
             lassign [split $item :] - type w l
             set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
             lappend units [list dummy$type[incr ::dummies] $type $w $l $rail $rail $rail]
+        } elseif {[string match *:* $item]} {
+            lassign [split $item :] name nf
+            lassign $table($name) type w l fingers drain gate source
+            set width [expr {$w * $nf / $fingers}]
+            lappend units [list ${name}_[incr ::fingers($name)] $type $width $l $drain $gate $source $nf]
+            incr ::fingers($name) [expr {$nf - 1}]
         } else {
             lassign [split $item /] name count
             lassign $table($name) type w l fingers drain gate source
@@ -219,11 +231,19 @@ proc place_row {cell devices items x y} {
             set x [expr {$x + 0.9}]
             continue
         }
-        lassign $unit name type w l drain gate source
-        lassign [device $cell $name $type $w $l $x $y] cw ch dx dy gx gy sx sy
-        set top [expr {$dy + $w / 2.0}]
+        lassign $unit name type w l drain gate source nf
+        if {$nf eq ""} {set nf 1}
+        lassign [device $cell $name $type [expr {$w / $nf}] $l $nf $x $y] cw ch dx dy gx gy sx sy
+        set top [expr {$dy + $w / $nf / 2.0}]
         set yv [expr {$y + ($top > 0.65 ? $top : 0.65)}]
-        foreach {tx net} [list $dx $drain $sx $source] {
+        set contacts [list $dx $drain $sx $source]
+        if {$nf > 1} {
+            set contacts {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend contacts [expr {$dx + $k * ($sx - $dx)}] [expr {$k % 2 ? $source : $drain}]
+            }
+        }
+        foreach {tx net} $contacts {
             set tx [expr {$x + $tx}]
             rect metal1 [expr {$tx - 0.13}] [expr {$y + 0.44}] [expr {$tx + 0.13}] [expr {$yv + 0.145}]
             if {[lsearch -exact $::linked $net] >= 0} {
@@ -262,32 +282,86 @@ proc place_row {cell devices items x y} {
 
 # each net of a row has one Metal3 track above the row (drains and sources) and one
 # below it (gates); Metal2 drops reach them, and Metal4 lines join a net's tracks
-proc draw_cell {cell devices rows lines edge_nets {order {}} {from_top {}}} {
+proc draw_cell {cell devices rows lines edge_nets {order {}} {from_top {}} {packed 0}} {
     global device_x track_pitch
     load $cell
     set y 0.35
     set tracks {}
+    if {$packed} {
+        # a dry pass finds the terminals, so that nets share tracks and every join's
+        # place is known before the tracks are packed around it
+        set counters [array get ::fingers]
+        set dummies $::dummies
+        set ::dry 1
+        set index 0
+        foreach items $rows {
+            set dry_terminals($index) [lindex [place_row $cell $devices $items $device_x 0] 2]
+            foreach terminal $dry_terminals($index) {
+                lassign $terminal tx ty side net
+                lappend spots($net) $tx
+                lappend rows_of($net) [expr {$index * 2 + ($side eq "up")}]
+            }
+            incr index
+        }
+        set ::dry 0
+        array set ::fingers $counters
+        set ::dummies $dummies
+        # the column's own lines are obstacles for the joins
+        set joins {}
+        foreach {net cx width} $lines {
+            set global($net) 1
+            lappend joins [list $cx -1000 1000]
+        }
+        foreach net [lsort [array names spots]] {
+            if {[info exists global($net)] || [llength [lsort -unique $rows_of($net)]] < 2} continue
+            set low [expr {[tcl::mathfunc::min {*}$rows_of($net)] * 10.0}]
+            set high [expr {[tcl::mathfunc::max {*}$rows_of($net)] * 10.0}]
+            set sx [join_x $spots($net) $joins $low $high]
+            lappend joins [list $sx $low $high]
+            set ::join_at($net) $sx
+        }
+        array unset global
+    }
+    set index 0
     foreach items $rows {
         set x $device_x
-        set lower [lreverse [lsort -command [list by_order $order] [gate_nets $devices $items]]]
-        set lower [spread $lower]
-        set k 0
-        foreach net $lower {
-            set track_y($net,down) [expr {$y + $k * $track_pitch}]
-            incr k
+        if {$packed} {
+            set terminals $dry_terminals($index)
+            incr index
+            lassign [pack $terminals down $order $lines $edge_nets seen] lower slots
+            set k [expr {[tcl::mathfunc::max -1 {*}[dict values $slots]] + 1}]
+            foreach net $lower {
+                set track_y($net,down) [expr {$y + ($k - 1 - [dict get $slots $net]) * $track_pitch}]
+            }
+        } else {
+            set lower [lreverse [lsort -command [list by_order $order] [gate_nets $devices $items]]]
+            set lower [spread $lower]
+            set k 0
+            foreach net $lower {
+                set track_y($net,down) [expr {$y + $k * $track_pitch}]
+                incr k
+            }
         }
         set row_y [expr {$y + $k * $track_pitch + 0.3}]
         lassign [place_row $cell $devices $items $x $row_y] height xend terminals
-        set upper {}
-        foreach terminal $terminals {
-            lassign $terminal tx ty side net
-            if {$side eq "up" && [lsearch -exact $upper $net] < 0} {lappend upper $net}
-        }
-        set upper [spread [lsort -command [list by_order $order] $upper]]
-        set k 0
-        foreach net $upper {
-            set track_y($net,up) [expr {$row_y + $height + 0.7 + $k * $track_pitch}]
-            incr k
+        if {$packed} {
+            lassign [pack $terminals up $order $lines $edge_nets seen] upper slots
+            set k [expr {[tcl::mathfunc::max -1 {*}[dict values $slots]] + 1}]
+            foreach net $upper {
+                set track_y($net,up) [expr {$row_y + $height + 0.7 + [dict get $slots $net] * $track_pitch}]
+            }
+        } else {
+            set upper {}
+            foreach terminal $terminals {
+                lassign $terminal tx ty side net
+                if {$side eq "up" && [lsearch -exact $upper $net] < 0} {lappend upper $net}
+            }
+            set upper [spread [lsort -command [list by_order $order] $upper]]
+            set k 0
+            foreach net $upper {
+                set track_y($net,up) [expr {$row_y + $height + 0.7 + $k * $track_pitch}]
+                incr k
+            }
         }
         foreach terminal $terminals {
             lassign $terminal tx ty side net
@@ -334,21 +408,11 @@ proc draw_cell {cell devices rows lines edge_nets {order {}} {from_top {}}} {
         set high [expr {[tcl::mathfunc::max {*}$ys($net)] + 0.145}]
         set at {}
         foreach ky $ys($net) {lappend at {*}$drops($net,$ky)}
-        set centre [expr {round(20.0 * ([tcl::mathfunc::max {*}$at] + [tcl::mathfunc::min {*}$at]) / 2.0) / 20.0}]
-        for {set step 0} {$step < 2000} {incr step} {
-            set sx [expr {$centre + (($step % 2) ? 1 : -1) * ($step / 2) * 0.05}]
-            if {$sx < $device_x} continue
-            set clear 1
-            foreach join $joins {
-                lassign $join jx jlow jhigh
-                if {abs($jx - $sx) < 1.2 && $jlow < $high + 0.3 && $jhigh > $low - 0.3} {set clear 0; break}
-            }
-            foreach tx $at {
-                if {abs($tx - $sx) < 0.25} {set clear 0; break}
-            }
-            if {$clear} break
+        if {[info exists ::join_at($net)]} {
+            set sx $::join_at($net)
+        } else {
+            set sx [join_x $at $joins $low $high]
         }
-        if {!$clear} {error "no room for the Metal4 join of $net"}
         lappend joins [list $sx $low $high]
         rect metal4 [expr {$sx - 0.1}] $low [expr {$sx + 0.1}] $high
         foreach ky $ys($net) {lappend xs($net,$ky) $sx; lappend vias($net,$ky) $sx}
@@ -378,6 +442,69 @@ proc draw_cell {cell devices rows lines edge_nets {order {}} {from_top {}}} {
         set width [tcl::mathfunc::max $width {*}$xs($net,$ky)]
     }
     return [list [expr {$width + 0.4}] $height $tracks [array get edge]]
+}
+
+# a join near the middle of a net's drops, clear of its own drops' vias and 1 um from
+# the other joins, to keep coupling low
+proc join_x {at joins low high} {
+    set centre [expr {round(20.0 * ([tcl::mathfunc::max {*}$at] + [tcl::mathfunc::min {*}$at]) / 2.0) / 20.0}]
+    for {set step 0} {$step < 2000} {incr step} {
+        set sx [expr {$centre + (($step % 2) ? 1 : -1) * ($step / 2) * 0.05}]
+        if {$sx < $::device_x} continue
+        set clear 1
+        foreach join $joins {
+            lassign $join jx jlow jhigh
+            if {abs($jx - $sx) < 1.2 && $jlow < $high + 0.3 && $jhigh > $low - 0.3} {set clear 0; break}
+        }
+        foreach tx $at {
+            if {abs($tx - $sx) < 0.25} {set clear 0; break}
+        }
+        if {$clear} {return $sx}
+    }
+    error "no room for a Metal4 join"
+}
+
+# nets of one side of a row on shared tracks, the busiest nearest the row; a net takes
+# the first track where its span, widened to its column line or its port, is free.
+# an isolated net also keeps the tracks either side free over its span
+proc pack {terminals side order lines edge_nets seen_name} {
+    upvar $seen_name seen
+    set nets {}
+    foreach terminal $terminals {
+        lassign $terminal tx ty where net
+        if {$where ne $side} continue
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+        lappend at($net) $tx
+    }
+    set nets [lsort -command [list by_order $order] $nets]
+    foreach {net cx width} $lines {lappend column($net) $cx}
+    set slots {}
+    set taken {}
+    foreach net $nets {
+        set xs $at($net)
+        if {[info exists column($net)]} {lappend xs {*}$column($net)}
+        if {[info exists ::join_at($net)]} {lappend xs $::join_at($net)}
+        if {[lsearch -exact $edge_nets $net] >= 0 && ![info exists seen($net)]} {
+            set seen($net) 1
+            lappend xs 0.15
+        }
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
+        if {$right - $left < 1.7} {set right [expr {$left + 1.7}]}
+        set apart [expr {[lsearch -exact $::isolated $net] >= 0}]
+        for {set slot 0} {1} {incr slot} {
+            set free 1
+            foreach span $taken {
+                lassign $span other low high lonely
+                set reach [expr {($apart || $lonely) ? 1 : 0}]
+                if {abs($other - $slot) <= $reach && $low < $right && $high > $left} {set free 0; break}
+            }
+            if {$free} break
+        }
+        lappend taken [list $slot $left $right $apart]
+        dict set slots $net $slot
+    }
+    return [list $nets $slots]
 }
 
 # an empty track beside every net in isolated, because Metal3 at minimum space
@@ -412,7 +539,7 @@ proc gate_nets {devices items} {
         } elseif {[string match dummy:p* $item]} {
             set net VDD
         } else {
-            set net $gates([lindex [split $item /] 0])
+            set net $gates([lindex [split $item /:] 0])
         }
         if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
     }
@@ -441,6 +568,8 @@ proc label_cell {size lines edge_nets} {
 
 drc off
 snap internal
+set dry 0
+set dummies 0
 file mkdir build/layout
 
 # bitcell; the read stack's middle node is a Metal1 strap between its two devices
@@ -459,12 +588,12 @@ label_cell $precharge $lower_lines {}
 gds write build/layout/esswin_precharge.gds
 
 set comparator_ports {REF STROBE TM PRESET PVAL Q}
-set isolated {RBL d1 d2 x1 x2 common ref_sample set rst state statebar}
+set isolated {RBL d1 d2 x1 x2 common ref_sample set rst state statebar PCHB STROBE pch qb Q REF}
 # track order, nearest the row first, so that the busiest nets have the shortest drops
-set comparator_order {common d1 d2 RBL ref_sample x1 x2 set rst state statebar Q STROBE}
+set comparator_order {VSS VDD common d1 d2 RBL ref_sample x1 x2 set rst state statebar Q STROBE}
 cellname create esswin_comparator
 set comparator [draw_cell esswin_comparator $comparator_devices $comparator_rows $lower_lines \
-    $comparator_ports $comparator_order {RBL PCHB}]
+    $comparator_ports $comparator_order {RBL PCHB} 1]
 label_cell $comparator $lower_lines $comparator_ports
 gds write build/layout/esswin_comparator.gds
 
