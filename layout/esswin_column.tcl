@@ -11,7 +11,7 @@ set comparator_devices {
     xsamplep   p 0.3  0.13 1 REF        PCHB       ref_sample
     xcjunction1 n 4.0 0.13 2 ref_sample VSS        ref_sample
     xcjunction2 n 4.0 0.13 2 ref_sample VSS        ref_sample
-    xcgate     n 1.0  1.05 1 VSS        ref_sample VSS
+    xcgate     n 1.0  1.0  1 VSS        ref_sample VSS
     xtail      n 3.0  0.13 2 common     STROBE     VSS
     xresetc    p 2.0  0.13 2 common     STROBE     VDD
     xin1       n 8.0  0.3  4 d1         RBL        common
@@ -174,7 +174,7 @@ proc tie {kind x y} {
     rect $implant [expr {$x - 0.07}] [expr {$y + 0.23}] [expr {$x + 0.37}] [expr {$y + 0.67}]
     rect $dot $x [expr {$y + 0.3}] [expr {$x + 0.3}] [expr {$y + 0.6}]
     rect metal1 $x [expr {$y + 0.3}] [expr {$x + 0.3}] [expr {$y + 0.6}]
-    via via1 [expr {$x + 0.15}] [expr {$y + 0.45}]
+    if {!$::rails} {via via1 [expr {$x + 0.15}] [expr {$y + 0.45}]}
     return [list [expr {$x + 0.15}] [expr {$y + 0.45}]]
 }
 
@@ -213,6 +213,7 @@ proc place_row {cell devices items x y} {
     set height 1.0
     set previous ""
     set well {}
+    set pads 0
     foreach unit $units {
         set kind [lindex $unit 0]
         if {$kind eq "ptap" || $kind eq "ntap"} {
@@ -226,7 +227,12 @@ proc place_row {cell devices items x y} {
         set previous $type
         if {$kind eq "ptap" || $kind eq "ntap"} {
             lassign [tie $kind [expr {$x + 0.1}] $y] tx ty
-            lappend terminals [list $tx $ty up [expr {$kind eq "ptap" ? "VSS" : "VDD"}]]
+            set net [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
+            if {$::rails} {
+                lappend supply($net) $tx $ty
+            } else {
+                lappend terminals [list $tx $ty up $net]
+            }
             if {$kind eq "ntap"} {lappend well [list [expr {$x - 0.3}] [expr {$x + 0.9}]]}
             set x [expr {$x + 0.9}]
             continue
@@ -246,6 +252,11 @@ proc place_row {cell devices items x y} {
         foreach {tx net} $contacts {
             set tx [expr {$x + $tx}]
             rect metal1 [expr {$tx - 0.13}] [expr {$y + 0.44}] [expr {$tx + 0.13}] [expr {$yv + 0.145}]
+            set pads [tcl::mathfunc::max $pads [expr {$yv + 0.145}]]
+            if {$::rails && ($net eq "VSS" || $net eq "VDD")} {
+                lappend supply($net) $tx $yv
+                continue
+            }
             if {[lsearch -exact $::linked $net] >= 0} {
                 lappend link($net) $tx $yv
                 continue
@@ -276,6 +287,37 @@ proc place_row {cell devices items x y} {
         set left [lindex $well 0 0]
         set right [lindex $well end 1]
         rect nwell [expr {$left - 0.1}] [expr {$y - 0.1}] [expr {$right + 0.1}] [expr {$y + $height + 0.2}]
+    }
+
+    # supply contacts rise straight to Metal1 rails above the row, VSS below VDD, and
+    # each rail steps up to its column line left of the devices
+    if {$::rails} {
+        set low [expr {$pads + 0.2}]
+        foreach net {VSS VDD} {
+            if {![info exists supply($net)]} continue
+            set xs [dict keys $supply($net)]
+            foreach {tx ty} $supply($net) {
+                rect metal1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$low + 0.3}]
+            }
+            set ry [expr {$low + 0.15}]
+            set lines [expr {$net eq "VSS" ? {8.2 3.4} : {0.6}}]
+            set step [expr {$net eq "VSS" ? -0.5 : 0.5}]
+            set reach [tcl::mathfunc::max {*}$xs]
+            set start $reach
+            foreach cx $lines {
+                set mx [expr {$cx + $step}]
+                set sx [expr {$cx + 2 * $step}]
+                via via3 $cx $ry
+                rect metal3 [expr {min($cx, $mx) - 0.15}] [expr {$ry - 0.15}] [expr {max($cx, $mx) + 0.15}] [expr {$ry + 0.15}]
+                via via2 $mx $ry
+                rect metal2 [expr {min($mx, $sx) - 0.15}] [expr {$ry - 0.15}] [expr {max($mx, $sx) + 0.15}] [expr {$ry + 0.15}]
+                via via1 $sx $ry
+                set start [tcl::mathfunc::min $start $sx]
+            }
+            rect metal1 [expr {$start - 0.15}] $low [expr {$reach + 0.13}] [expr {$low + 0.3}]
+            set low [expr {$low + 0.5}]
+        }
+        set height [tcl::mathfunc::max $height [expr {$low - $y - 0.5}]]
     }
     return [list $height $x $terminals]
 }
@@ -492,16 +534,17 @@ proc pack {terminals side order lines edge_nets seen_name} {
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
         if {$right - $left < 1.7} {set right [expr {$left + 1.7}]}
         set apart [expr {[lsearch -exact $::isolated $net] >= 0}]
+        set shield [expr {$net eq "VSS" || $net eq "VDD"}]
         for {set slot 0} {1} {incr slot} {
             set free 1
             foreach span $taken {
-                lassign $span other low high lonely
-                set reach [expr {($apart || $lonely) ? 1 : 0}]
+                lassign $span other low high lonely guard
+                set reach [expr {($apart || $lonely) && !($shield || $guard) ? 1 : 0}]
                 if {abs($other - $slot) <= $reach && $low < $right && $high > $left} {set free 0; break}
             }
             if {$free} break
         }
-        lappend taken [list $slot $left $right $apart]
+        lappend taken [list $slot $left $right $apart $shield]
         dict set slots $net $slot
     }
     return [list $nets $slots]
@@ -569,6 +612,7 @@ proc label_cell {size lines edge_nets} {
 drc off
 snap internal
 set dry 0
+set rails 0
 set dummies 0
 file mkdir build/layout
 
@@ -590,8 +634,9 @@ gds write build/layout/esswin_precharge.gds
 set comparator_ports {REF STROBE TM PRESET PVAL Q}
 set isolated {RBL d1 d2 x1 x2 common ref_sample set rst state statebar PCHB STROBE pch qb Q REF}
 # track order, nearest the row first, so that the busiest nets have the shortest drops
-set comparator_order {VSS VDD common d1 d2 RBL ref_sample x1 x2 set rst state statebar Q STROBE}
+set comparator_order {common d1 d2 RBL VSS VDD ref_sample x1 x2 set rst state statebar Q STROBE}
 cellname create esswin_comparator
+set rails 1
 set comparator [draw_cell esswin_comparator $comparator_devices $comparator_rows $lower_lines \
     $comparator_ports $comparator_order {RBL PCHB} 1]
 label_cell $comparator $lower_lines $comparator_ports

@@ -13,7 +13,7 @@ xsamplep REF PCHB ref_sample VDD sg13_lv_pmos w=0.3u l=0.13u
 * the gate's l is the trim (0.05u is 0.6 fF), set on the extracted column
 xcjunction1 ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xcjunction2 ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=1u l=1.05u
+xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=1u l=1.0u
 
 * strongarm latch
 xtail common STROBE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
