@@ -323,7 +323,8 @@ proc place_row {cell devices items x y} {
 }
 
 # each net of a row has one Metal3 track above the row (drains and sources) and one
-# below it (gates); Metal2 drops reach them, and Metal4 lines join a net's tracks
+# below it (gates); Metal2 drops reach them, and Metal4 lines join a net's tracks.
+# packed, the nets of one side share tracks where their spans allow
 proc draw_cell {cell devices rows lines edge_nets {order {}} {from_top {}} {packed 0}} {
     global device_x track_pitch
     load $cell
@@ -507,8 +508,9 @@ proc join_x {at joins low high} {
 }
 
 # nets of one side of a row on shared tracks, the busiest nearest the row; a net takes
-# the first track where its span, widened to its column line or its port, is free.
-# an isolated net also keeps the tracks either side free over its span
+# the first track where its span, widened to its column line, join or port, is free.
+# an isolated net also keeps the tracks either side free over its span, except for
+# VSS and VDD, which shield it
 proc pack {terminals side order lines edge_nets seen_name} {
     upvar $seen_name seen
     set nets {}
@@ -633,7 +635,10 @@ gds write build/layout/esswin_precharge.gds
 
 set comparator_ports {REF STROBE TM PRESET PVAL Q}
 set isolated {RBL d1 d2 x1 x2 common ref_sample set rst state statebar PCHB STROBE pch qb Q REF}
-# track order, nearest the row first, so that the busiest nets have the shortest drops
+# track order, nearest the row first, so that the busiest nets have the shortest drops.
+# the gate-side VSS track of the input pair's dummies lies between RBL and the sampled
+# reference, because the 0.44 fF between their tracks pulled the sample 10 mV down
+# in a read of 0
 set comparator_order {common d1 d2 RBL VSS VDD ref_sample x1 x2 set rst state statebar Q STROBE}
 cellname create esswin_comparator
 set rails 1
