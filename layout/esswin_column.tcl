@@ -16,8 +16,8 @@ set comparator_devices {
     xresetc    p 2.0  0.13 2 common     STROBE     VDD
     xin1       n 8.0  0.3  4 d1         RBL        common
     xin2       n 8.0  0.3  4 d2         ref_sample common
-    xlatchn1   n 2.4  0.2  2 x1         x2         d1
-    xlatchn2   n 2.4  0.2  2 x2         x1         d2
+    xlatchn1   n 3.6  0.3  3 x1         x2         d1
+    xlatchn2   n 3.6  0.3  3 x2         x1         d2
     xlatchp1   p 0.6  0.2  2 x1         x2         VDD
     xlatchp2   p 0.6  0.2  2 x2         x1         VDD
     xresetx1   p 0.3  0.13 1 x1         STROBE     VDD
@@ -79,7 +79,7 @@ set comparator_rows {
      xqinvp xqoutp xstpa xstpb xnor0pb xsbpb xsbpa xnor1pb ntap}
     {ntap xsetp xresetx1 dummy:p:0.3:0.2 xlatchp1/1 xlatchp2/1 xlatchp2/1 xlatchp1/1 dummy:p:0.3:0.2
      xresetx2 xrstp xresetd1 xresetd2 xresetc:2 ntap}
-    {ptap xsetn dummy:n:1.2:0.2 xlatchn1/1 xlatchn2/1 xlatchn2/1 xlatchn1/1 dummy:n:1.2:0.2 xrstn
+    {ptap xsetn dummy:n:1.2:0.3 xlatchn1/1 xlatchn2/1 xlatchn2/1 xlatchn1/1 xlatchn1/1 xlatchn2/1 dummy:n:1.2:0.3 xrstn
      xhgate1 xhyst1 xhyst2 xhgate2 ptap}
     {ptap dummy:n:2.0:0.3 xin1:2 xin2:2 xin2:2 xin1:2 dummy:n:2.0:0.3 xtail:2 ptap xcjunction1:2 xcgate
      xcjunction2:2 xsamplen xpchinv xpchinvp xsamplep ntap}

@@ -23,12 +23,14 @@ xtail common STROBE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 xresetc common STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 xin1 d1 RBL common VSS sg13_lv_nmos w=8u l=0.3u ng=4 $ 2.4 um2 each, 3.6 mV for the pair
 xin2 d2 ref_sample common VSS sg13_lv_nmos w=8u l=0.3u ng=4
-* the pair's gain before the latch fires is only about 2.5 at ss_cold, so the
-* latch nmos counts 0.4 of its own mismatch at the input: 0.48 um2 each
-xlatchn1 x1 x2 d1 VSS sg13_lv_nmos w=2.4u l=0.2u ng=2
-xlatchn2 x2 x1 d2 VSS sg13_lv_nmos w=2.4u l=0.2u ng=2
-* l=0.2u regenerates faster than 0.13u at ss_cold, where the short device's
-* threshold sits near VDD/2
+* the pair's gain before the latch fires is only about 1.3 at VHI and ss_cold,
+* so the latch nmos counts 0.6 of its own mismatch at the input in sense mode
+* and 0.8 to 1.2 at VHI in test mode. at 0.48 um2 each, one column of 640 at
+* ss_cold tripped 50 mV above VHI; at 1.92 um2 the decision at 2 mV took 0.91 ns.
+* short latch devices regenerate slowly at ss_cold, where their threshold sits
+* near VDD/2
+xlatchn1 x1 x2 d1 VSS sg13_lv_nmos w=3.6u l=0.3u ng=3
+xlatchn2 x2 x1 d2 VSS sg13_lv_nmos w=3.6u l=0.3u ng=3
 xlatchp1 x1 x2 VDD VDD sg13_lv_pmos w=0.6u l=0.2u $ counts 0.1 at the input
 xlatchp2 x2 x1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 xresetx1 x1 STROBE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
