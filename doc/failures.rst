@@ -244,3 +244,72 @@ low at the next read, so reads follow a preset by 30 ns, as the sequencer's
 wait does. The window bench stopped with too small a time step in the clock
 driver during a 1 ns supply ramp in 2 of 40 samples at ss_cold; the supplies
 now ramp over 3 ns, and a rerun of those two samples' decks with it ran through.
+
+Window result lost to latch mismatch
+------------------------------------
+
+In the window bench under mismatch at ss_cold, sample 24 gave 63 of 64. Its
+column 0 read 0 at VHI + 50 mV after a preset to 0, and x1 and x2 stayed
+within a few mV of each other for 0.3 ns. A level sweep on that sample put the
+column's trip point between 41 and 61 mV above VHI in test mode, against 14
+mV without mismatch, while in sense mode it lay between 0 and 20 mV. The
+drawn threshold shifts of that comparator showed the latch nmos 16.9 mV apart
+and the input pair 6.1 mV apart, both against a 1. Gate offsets on a
+comparator without mismatch gave the input pair a weight of 1.2 and the latch
+nmos 0.6 in sense mode and 0.8 at VHI, and cancelling only the latch pair's
+draw brought the trip point below 31 mV. The latch nmos went from 2.4/0.2 um
+to 3.6/0.3 um. At 4.8/0.4 um the trip point also fell below 40 mV, but the
+decision at 2 mV took 0.91 ns at ss_cold and the history grew to 2.0 mV; at
+4.8/0.2 um it stayed above 40 mV. A smaller tail device moved the trip point
+as far but raised the hysteresis to 29 mV.
+
+Window bench stopped in its supply ramp
+---------------------------------------
+
+With trapezoidal steps the window bench stopped with too small a time step
+in the clock driver during the supply ramp in 1 or 2 of 40 samples at ss_cold
+(samples 6, 37, then 7 and 19 as the netlist changed). A 1 TOhm shunt on
+every node carried sample 6 through but not samples 7 and 19. Gear at a
+relative tolerance of 1e-3 ran all of them, and took about a tenth longer
+than the trapezoidal steps.
+
+Sense levels missed their targets
+---------------------------------
+
+The level switch opens 0.15 ns before STROBE, and its release and the keeper
+moved the floating bitline 4 to 6 mV from its source by the time levels are
+read. The bench now measures that error 0.1 ns before STROBE on the coarse
+probes within 24 mV of the trip estimate and lowers the fine sweep's source by
+their mean, so the fine levels land within 0.3 mV of their targets at
+ss_cold. The coarse sweep, which only brackets the trip point, keeps its 5 mV
+error, and both are printed.
+
+Comparator layout redrawn for read energy
+-----------------------------------------
+
+The first drawn comparator was 4038 um2 with 254 fF of wiring, 12 to 22 fF
+on every net that switches in a read, and the macro took 6.76 pJ a read at
+tt. It was redrawn with multi-finger devices on shared diffusion, rows
+grouped by net and nets on one side of a row sharing tracks: 1911 um2 and 200
+fF, and 6.02 pJ at tt. Several steps failed on the way. The generator's width
+is per finger, so multi-finger devices first came out twice as wide (LVS).
+Gate Metal1 drawn on single-finger devices broke M1.b. Overlapping PMOS wells
+broke M1.b and changed the bitcell and precharge, which share the placement
+code, so they were dropped. A Metal4 join placed outside a shared track's span
+stretched that track into another net's segment (LVS), so joins are placed
+before the tracks are packed. A supply step-up drawn with reversed corners
+left the substrate untied. Flipped devices with shared channels between rows,
+a placement annealed on an estimate of wire length and other track spacings
+all gave 202 to 240 fF. The row-and-track drawing stops near 200 fF; a
+hand-drawn comparator with local Metal1 and Metal2 wiring is needed to reach
+the 100 fF at which the layout adds less than 1 pJ.
+
+Sampled reference pulled by the sampling switch's wiring
+--------------------------------------------------------
+
+On the first drawn column the sampled reference sat 27 to 32 mV below REF at
+STROBE. Its track coupled 1.33 fF to pch, which falls as the switch opens,
+with nothing from PCHB to balance it, and 0.84 fF to RBL. On the redrawn
+comparator pch and PCHB couple 0.90 and 0.81 fF, a VSS track shields it from
+RBL, and it sits within 1.3 to 1.9 mV of REF at ss_cold and 1.4 to 4.5 mV at
+tt. The trim gate went from 0.85 um to 1.0 um.
