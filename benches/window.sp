@@ -19,9 +19,11 @@ xp level clk rbl vdd sg13_lv_pmos w=0.5u l=0.13u
 * each read follows its preset by 30 ns, as the sequencer's wait follows its one
 * preset: a preset flips the hold gates of all 16 comparators, which draw their
 * charge from REF and pull it 8 mV down for several ns
-VCLK clk_in 0 pwl(0 0 79.95n 0 80.05n {vdd} 82.45n {vdd} 82.55n 0 119.95n 0 120.05n {vdd} 122.45n {vdd} 122.55n 0 159.95n 0 160.05n {vdd} 162.45n {vdd} 162.55n 0 199.95n 0 200.05n {vdd} 202.45n {vdd} 202.55n 0 299.95n 0 300.05n {vdd} 302.45n {vdd} 302.55n 0 339.95n 0 340.05n {vdd} 342.45n {vdd} 342.55n 0 379.95n 0 380.05n {vdd} 382.45n {vdd} 382.55n 0 419.95n 0 420.05n {vdd} 422.45n {vdd} 422.55n 0)
-XCLK clk_in clk vdd 0 tb_drive
-XCLKB clk clkb vdd 0 tb_inv
+VCLK clk 0 pwl(0 0 79.95n 0 80.05n {vdd} 82.45n {vdd} 82.55n 0 119.95n 0 120.05n {vdd} 122.45n {vdd} 122.55n 0 159.95n 0 160.05n {vdd} 162.45n {vdd} 162.55n 0 199.95n 0 200.05n {vdd} 202.45n {vdd} 202.55n 0 299.95n 0 300.05n {vdd} 302.45n {vdd} 302.55n 0 339.95n 0 340.05n {vdd} 342.45n {vdd} 342.55n 0 379.95n 0 380.05n {vdd} 382.45n {vdd} 382.55n 0 419.95n 0 420.05n {vdd} 422.45n {vdd} 422.55n 0)
+* an ideal clock: the bench inverters on this net stopped with too small a time
+* step during the supply ramp in 1 or 2 of 40 samples at ss_cold, with either
+* integration method
+BCLKB clkb 0 v=v(vdd)-v(clk)
 VRE re_in 0 pwl(0 0 75.3n 0 75.4n {vdd} 80.3n {vdd} 80.4n 0 115.3n 0 115.4n {vdd} 120.3n {vdd} 120.4n 0 155.3n 0 155.4n {vdd} 160.3n {vdd} 160.4n 0 195.3n 0 195.4n {vdd} 200.3n {vdd} 200.4n 0 295.3n 0 295.4n {vdd} 300.3n {vdd} 300.4n 0 335.3n 0 335.4n {vdd} 340.3n {vdd} 340.4n 0 375.3n 0 375.4n {vdd} 380.3n {vdd} 380.4n 0 415.3n 0 415.4n {vdd} 420.3n {vdd} 420.4n 0)
 XRE re_in re vdd 0 tb_drive
 VWE we_in 0 0
@@ -127,12 +129,11 @@ CWPH wph 0 30f
 CWIDLE widle 0 30f
 CREF ref 0 20f
 
-* gear at 1e-3 takes about a tenth longer than trapezoidal at 1e-3, whose steps
-* stopped too small in the clock driver during the supply ramp in 2 of 40
-* samples at ss_cold, with or without a shunt on every node. the levels lie 50 mV
-* from each reference, well clear of the looser tolerance. every supply starts
-* at 0 V, so the all-zero start of uic is the true one; from the operating point
-* the run stopped at 0.5 ns at sf_cold, its timestep too small in the clock driver
+* gear at 1e-3 takes about a tenth longer than trapezoidal at 1e-3, and the
+* levels lie 50 mV from each reference, well clear of its error. every supply
+* starts at 0 V, so the all-zero start of uic is the true one; from the operating
+* point the run stopped at 0.5 ns at sf_cold, its timestep too small in the
+* clock driver
 .option method=gear reltol=1e-3
 .tran 100p 425n 0 1n uic
 .control

@@ -270,8 +270,9 @@ With trapezoidal steps the window bench stopped with too small a time step
 in the clock driver during the supply ramp in 1 or 2 of 40 samples at ss_cold
 (samples 6, 37, then 7 and 19 as the netlist changed). A 1 TOhm shunt on
 every node carried sample 6 through but not samples 7 and 19. Gear at a
-relative tolerance of 1e-3 ran all of them, and took about a tenth longer
-than the trapezoidal steps.
+relative tolerance of 1e-3 ran those, at about a tenth more time, but stopped
+in the same driver in sample 22. The bench now drives CLK and its inverse from
+ideal sources, and keeps Gear at 1e-3.
 
 Sense levels missed their targets
 ---------------------------------
