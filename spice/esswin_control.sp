@@ -3,20 +3,24 @@
 * clock buffers
 XMP_CK1 ckb CLK VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XMN_CK1 ckb CLK VSS VSS sg13_lv_nmos w=3u l=0.13u
-XMP_CK2 ck ckb VDD VDD sg13_lv_pmos w=4u l=0.13u
-XMN_CK2 ck ckb VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMP_CK2 ck ckb VDD VDD sg13_lv_pmos w=3u l=0.13u
+XMN_CK2 ck ckb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
-* latch enable, open while clk and the replica wordline are both low
+* latch enable, open while clk and both replica wordlines are low
+* only the clock pmos of the nand and the output nmos are on the hold path;
+* the reopening is not timed, so the other devices are small
 XMP_LO1 open_b ckb VDD VDD sg13_lv_pmos w=3u l=0.13u
-XMP_LO2 open_b wl_replica_b VDD VDD sg13_lv_pmos w=3u l=0.13u
-XMN_LO1 open_b ckb lo_stack VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XMN_LO2 lo_stack wl_replica_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
-XMP_LO3 LATCH open_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XMN_LO3 LATCH open_b VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-* latch is a wide net, 26 latches in the decoders, write drivers and here.
-* the nmos is as wide as the pmos because its fall sets the hold time
-XMP_LO4 latch_b LATCH VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMN_LO4 latch_b LATCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_LO2 open_b read_replica_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP_LO3 open_b write_replica_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN_LO1 open_b ckb lo_stack1 VSS sg13_lv_nmos w=2u l=0.13u
+XMN_LO2 lo_stack1 read_replica_b lo_stack2 VSS sg13_lv_nmos w=2u l=0.13u
+XMN_LO3 lo_stack2 write_replica_b VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMP_LO4 LATCH open_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+XMN_LO4 LATCH open_b VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
+* latch is a wide net, 26 latches in the decoders, write drivers and here
+* (49 um of gates) and 40 fF of wire. the nmos sets the hold time
+XMP_LO5 latch_b LATCH VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMN_LO5 latch_b LATCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * write-idle enable, low only from the edge of a write cycle until the latches
 * reopen; it stays high through reads, so its 16 loads switch in write cycles alone
@@ -60,10 +64,11 @@ XMP_WL3 we_l we_mb VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMN_WL3 we_l we_mb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * read phase
-XMP_RP1 rph_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u
+* rph_b also drives the precharge enable, so its nand is wide
+XMP_RP1 rph_b ck VDD VDD sg13_lv_pmos w=3u l=0.13u
 XMP_RP2 rph_b re_l VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMN_RP1 rph_b ck rp_stack VSS sg13_lv_nmos w=2u l=0.13u
-XMN_RP2 rp_stack re_l VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMN_RP1 rph_b ck rp_stack VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMN_RP2 rp_stack re_l VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMP_RP3 RPH rph_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMN_RP3 RPH rph_b VSS VSS sg13_lv_nmos w=2u l=0.13u
 
@@ -75,66 +80,83 @@ XMN_WP2 wp_stack we_l VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP_WP3 WPH wph_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMN_WP3 WPH wph_b VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* precharge off for the read phase
-XMP_PC1 pchb_b RPH VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMN_PC1 pchb_b RPH VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMP_PC2 PCHB pchb_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XMN_PC2 PCHB pchb_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-* two stages against the wordline's four, so the precharge is off before any
-* read wordline rises
+* precharge off from the read phase until the read replica has fallen
+* one stage from rph_b against the wordline's five, so the precharge is off
+* before any read wordline rises, and it returns only once the wordline is
+* down. the pmos lifts 0.5 pF (16 precharge and sampling gates with the
+* drawn column's wiring) to 90% 0.38 ns after CLK at ss_cold
+XMP_PC1 PCHB rph_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
+XMP_PC2 PCHB read_replica_b VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMN_PC1 PCHB rph_b pc_stack VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMN_PC2 pc_stack read_replica_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* replica of one decoder row: phase copy, phase inverter, nor3, two-stage driver
-XMP_RA1 rep_ph_b ck VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMP_RA2 rep_ph_b VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMN_RA1 rep_ph_b ck ra_stack VSS sg13_lv_nmos w=2u l=0.13u
-XMN_RA2 ra_stack VDD VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMP_RA3 rep_ph rep_ph_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMN_RA3 rep_ph rep_ph_b VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMP_RB1 rep_phb rep_ph VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMN_RB1 rep_phb rep_ph VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMP_RN1 rep_n1 VSS VDD VDD sg13_lv_pmos w=3u l=0.13u
-XMP_RN2 rep_n2 VSS rep_n1 VDD sg13_lv_pmos w=3u l=0.13u
-XMP_RN3 rep_sel rep_phb rep_n2 VDD sg13_lv_pmos w=3u l=0.13u
-XMN_RN1 rep_sel VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMN_RN2 rep_sel VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMN_RN3 rep_sel rep_phb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMP_RD1 rep_drv rep_sel VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMN_RD1 rep_drv rep_sel VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMP_RD2 wl_replica rep_drv VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XMN_RD2 wl_replica rep_drv VSS VSS sg13_lv_nmos w=3u l=0.13u
-* dummy wordline: gates of 32 write access devices and about 8 fF of wire
-XMN_RLOAD VSS wl_replica VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XMN_RWIRE VSS wl_replica VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
-XMP_RX1 wl_replica_b wl_replica VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMN_RX1 wl_replica_b wl_replica VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* read replica, one read row from RPH at a quarter of its size and load
+* phase inverter and its share of the 16 row gates, nor3, two-stage driver
+XMP_RR1 rr_ph_b RPH VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMN_RR1 rr_ph_b RPH VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP_RR2 VDD rr_ph_b VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
+XMN_RR2 VSS rr_ph_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XMP_RR3 rr_n1 VSS VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+XMP_RR4 rr_n2 VSS rr_n1 VDD sg13_lv_pmos w=0.75u l=0.13u
+XMP_RR5 rr_sel rr_ph_b rr_n2 VDD sg13_lv_pmos w=0.75u l=0.13u
+XMN_RR3 rr_sel VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMN_RR4 rr_sel VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMN_RR5 rr_sel rr_ph_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMP_RR6 rr_drv rr_sel VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN_RR6 rr_drv rr_sel VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+XMP_RR7 read_replica rr_drv VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMN_RR7 read_replica rr_drv VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+* a quarter of the read wordline, 16 read access gates and 45 fF of wire
+XMN_RR8 VSS read_replica VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMN_RR9 VSS read_replica VSS VSS sg13_lv_nmos w=2u l=0.6u
+XMP_RR10 read_replica_b read_replica VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMN_RR10 read_replica_b read_replica VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* strobe delay after the replica wordline
-XMP_SD1 sd1 wl_replica VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMN_SD1 sd1 wl_replica VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN_SC1 VSS sd1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+* write replica, the same row from WPH
+* it holds the latches and the write bitlines' pull-ups until the write
+* wordline is down, and stays quiet in cycles with no write
+XMP_WR1 wr_ph_b WPH VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMN_WR1 wr_ph_b WPH VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMP_WR2 VDD wr_ph_b VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
+XMN_WR2 VSS wr_ph_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XMP_WR3 wr_n1 VSS VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+XMP_WR4 wr_n2 VSS wr_n1 VDD sg13_lv_pmos w=0.75u l=0.13u
+XMP_WR5 wr_sel wr_ph_b wr_n2 VDD sg13_lv_pmos w=0.75u l=0.13u
+XMN_WR3 wr_sel VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMN_WR4 wr_sel VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMN_WR5 wr_sel wr_ph_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMP_WR6 wr_drv wr_sel VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN_WR6 wr_drv wr_sel VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+XMP_WR7 write_replica wr_drv VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMN_WR7 write_replica wr_drv VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+* a quarter of the write wordline, 32 write access gates and 68 fF of wire
+XMN_WR8 VSS write_replica VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+XMN_WR9 VSS write_replica VSS VSS sg13_lv_nmos w=2u l=0.9u
+XMP_WR10 write_replica_b write_replica VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMN_WR10 write_replica_b write_replica VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* strobe delay after the read replica
+XMP_SD1 sd1 read_replica VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_SD1 sd1 read_replica VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMN_SC1 VSS sd1 VSS VSS sg13_lv_nmos w=3.5u l=0.13u
 XMP_SD2 sd2 sd1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMN_SD2 sd2 sd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN_SC2 VSS sd2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMP_SD3 sd3 sd2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMN_SD3 sd3 sd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN_SC3 VSS sd3 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMP_SD4 sd4 sd3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMN_SD4 sd4 sd3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMN_SC4 VSS sd4 VSS VSS sg13_lv_nmos w=2u l=0.13u
-* loaded inverters: each stage about 60 ps at tt, so the strobe lands
-* about 0.7 ns after the wordline at ss_cold
+XMN_SC2 VSS sd2 VSS VSS sg13_lv_nmos w=3.5u l=0.13u
+* two loaded stages put STROBE 0.43 ns after the read wordline at tt and
+* 0.69 ns at ss_cold, as long as before the replica followed the read row
 
 * strobe only in the read phase, and down as soon as the phase ends
-XMP_SG1 strobe_b sd4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMP_SG1 strobe_b sd2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMP_SG2 strobe_b RPH VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMN_SG1 strobe_b sd4 sg_stack VSS sg13_lv_nmos w=2u l=0.13u
+XMN_SG1 strobe_b sd2 sg_stack VSS sg13_lv_nmos w=2u l=0.13u
 XMN_SG2 sg_stack RPH VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP_SG3 strobe_m strobe_b VDD VDD sg13_lv_pmos w=3u l=0.13u
-XMN_SG3 strobe_m strobe_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XMP_SG4 strobe_mb strobe_m VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMN_SG4 strobe_mb strobe_m VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMN_SG3 strobe_m strobe_b VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XMP_SG4 strobe_mb strobe_m VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMN_SG4 strobe_mb strobe_m VSS VSS sg13_lv_nmos w=3u l=0.13u
 XMP_SG5 STROBE strobe_mb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XMN_SG5 STROBE strobe_mb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* strobe clocks 16 comparators, about 150 fF with its wire
+XMN_SG5 STROBE strobe_mb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* strobe clocks 16 comparators, 0.5 pF with the drawn column's wiring.
+* only its rise is timed, so every stage is skewed toward it
 
 .ends
