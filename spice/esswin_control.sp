@@ -151,12 +151,13 @@ XMP_SG2 strobe_b RPH VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMN_SG1 strobe_b sd2 sg_stack VSS sg13_lv_nmos w=2u l=0.13u
 XMN_SG2 sg_stack RPH VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMP_SG3 strobe_m strobe_b VDD VDD sg13_lv_pmos w=3u l=0.13u
-XMN_SG3 strobe_m strobe_b VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-XMP_SG4 strobe_mb strobe_m VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMN_SG3 strobe_m strobe_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XMP_SG4 strobe_mb strobe_m VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMN_SG4 strobe_mb strobe_m VSS VSS sg13_lv_nmos w=3u l=0.13u
 XMP_SG5 STROBE strobe_mb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XMN_SG5 STROBE strobe_mb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMN_SG5 STROBE strobe_mb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 * strobe clocks 16 comparators, 0.5 pF with the drawn column's wiring.
-* only its rise is timed, so every stage is skewed toward it
+* the rise path is widened; the fall path keeps its first sizes, because a
+* slower reset spread the trip points of the sense bench at ss_cold
 
 .ends
