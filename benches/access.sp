@@ -87,10 +87,15 @@ CWIDLE widle 0 30f
 CWPH wph 0 30f
 CREF ref 0 20f
 
-* 13 more comparators and 26 more latches load the control's nets
-CPCHBX pchb 0 40f
-CSTROBEX strobe 0 80f
+* 13 more drawn columns and 26 more latches load the control's nets. each
+* extracted column carries about 17 fF of wiring and 5 fF of gates on PCHB, and
+* 20 fF of wiring and 11 fF of gates on STROBE
+CPCHBX pchb 0 290f
+CSTROBEX strobe 0 400f
 CLATCHX latch 0 50f
+
+* the other 13 write drivers' pull-down gates on WPH
+XWPHLOAD 0 wph 0 0 sg13_lv_nmos w=78u l=0.13u ng=26
 
 CQ q 0 15f
 CQL q_l 0 15f

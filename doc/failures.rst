@@ -314,3 +314,46 @@ with nothing from PCHB to balance it, and 0.84 fF to RBL. On the redrawn
 comparator pch and PCHB couple 0.90 and 0.81 fF, a VSS track shields it from
 RBL, and it sits within 1.3 to 1.9 mV of REF at ss_cold and 1.4 to 4.5 mV at
 tt. The trim gate went from 0.85 um to 1.0 um.
+
+Precharge on when the read wordline rose
+----------------------------------------
+
+A copy of the access bench with more nodes saved showed PCHB reaching 90% of
+its swing 0.05 to 0.10 ns after the read wordline's 10% point at every
+corner, so the precharge fought the first part of each read. PCHB came two
+inverters after RPH, with an 8 um PMOS driving 0.5 pF of drawn columns. PCHB
+is now one NAND stage from the read phase with a 12 um PMOS, and is held high
+until the read replica falls. It leads the wordline by 0.06 to 0.16 ns.
+
+Latches reopened before the write wordline fell
+-----------------------------------------------
+
+In the whole macro at tt LATCH rose at 3.05 ns while the write wordline fell
+through half its swing at 3.12 ns, and in the access bench the margin to the
+wordline's 10% point was 0.03 to 0.08 ns. One replica, started from the clock,
+stood for both wordlines, and its phase inverter drove one NOR where the
+decoder's drives sixteen. A read replica started from RPH and a write replica
+started from WPH, each a quarter-size copy of a decoder row with a quarter of
+its wordline's load, now time the strobe and the latches. The latches reopen
+0.25 to 0.49 ns after the write wordline's 10% point, and the write replica is
+quiet in cycles with no write.
+
+Control energy held by its loads
+--------------------------------
+
+Split by net on the drawn column at tt, the control took 2.30 pJ a read, of
+which the STROBE, PCHB and LATCH output stages took 1.65 pJ. Resizing and the
+two replicas brought it to 2.13 pJ. Each drawn column carries about 25 fF of
+wiring on PCHB and 17 fF on STROBE in its first layout, and each comparator 11
+fF of gates on STROBE, so the rest must come out of those loads. A strobe
+driver skewed for a fast rise made its fall slower and spread the sense trip
+points under mismatch (36.9 mV sigma over 8 samples at ss_cold, against 8.4
+mV), so its fall path kept its sizes.
+
+Access bench light on the control's nets
+----------------------------------------
+
+The access bench stood for the other 13 columns with 40 fF on PCHB and 80 fF
+on STROBE, against about 22 and 31 fF for each drawn column, and carried 3 of
+the 16 write drivers on WPH. PCHB's midpoint came 0.08 ns earlier than in the
+whole macro. The loads now follow the extraction and the other drivers' gates.
