@@ -58,14 +58,18 @@ Operation
 
 The input latches are open while CLK is low and close at its rising edge.
 Every input passes an inverter pair before its latch, so a change 0.3 ns after
-the edge arrives after the latch has closed at ss_cold. The latches reopen,
-and the idle pull-ups of the write bitlines engage, only once a replica of the
-wordline driver shows the wordline low.
+the edge arrives after the latch has closed at ss_cold. Two replicas, each a
+quarter-size copy of a decoder row with a quarter of its wordline's load, stand
+for the read and the write wordline. The latches reopen, and the idle pull-ups
+of the write bitlines engage, only once both replicas show their wordlines low,
+and the write replica switches only in cycles with a write.
 
 A read turns the precharge off, isolates each comparator's sampled reference
-and raises the read wordline. A stored 0 pulls the bitline down through the
+and raises the read wordline. The precharge enable comes one gate after the
+read phase and stays off until the read replica falls, so it leads the
+wordline at every corner. A stored 0 pulls the bitline down through the
 cell's read stack, and a stored 1 leaves it high. STROBE rises a fixed delay
-after CLK from a chain that starts with a copy of the decoder row, and the
+after the read replica rises, through two loaded stages, and the
 comparator's x1 and x2 each drive one inverter, whose outputs set a NOR latch
 that holds the decision and drives Q. The sense
 reference is 9/12 of VDD, so the read-1 side has VDD/4 of room.

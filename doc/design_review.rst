@@ -49,8 +49,8 @@ schematic, or the CI run of ``signoff run``.
      - medium
      - New data reaches the write driver, or the idle pull-ups restore both
        write bitlines, while the old write wordline is still high.
-     - Latches reopen and idle pull-ups engage only after a replica of the
-       wordline driver shows the wordline low.
+     - Latches reopen and idle pull-ups engage only after the read and write
+       replicas of a decoder row show their wordlines low.
      - Read bench writes inverse data to consecutive rows; hold bench prints
        ``write_port_margin_mv``, held above 0 mV by the row
        ``write_port_margin``.
