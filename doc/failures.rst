@@ -357,3 +357,17 @@ The access bench stood for the other 13 columns with 40 fF on PCHB and 80 fF
 on STROBE, against about 22 and 31 fF for each drawn column, and carried 3 of
 the 16 write drivers on WPH. PCHB's midpoint came 0.08 ns earlier than in the
 whole macro. The loads now follow the extraction and the other drivers' gates.
+
+Comparator drawn in shared channels
+-----------------------------------
+
+A third drawing of the comparator placed its devices in five rows chosen by
+hand, with one channel between two rows holding the drains of the row below
+and the gates of the row above. It passed DRC and LVS at 1797 um2, but kept
+198 fF of wiring, 10 to 13 fF on the core nets, and gave 6.13 pJ a read at tt.
+The generator cells make each row about 27 um wide, so every track spans 10 to
+25 um, and the interleaved pair and latch couple their own nets (x1 to x2 3.9
+fF). With the input pair at the bottom, RBL ran the full height of the cell
+and the sampled reference sat 6.3 mV off REF at ss_cold. The drawing was not
+kept. A comparator whose tail, pair and latch are stacked in columns, with d1
+and d2 on short vertical straps, is what remains to be tried.
