@@ -116,7 +116,7 @@ schematic, or the CI run of ``signoff run``.
        write-idle enable stays high through reads. Comparator latch and Q
        driver resized.
      - Read bench ``energy_pj`` at tt; split by block from a run with each
-       block on its own supply, in the datasheet. Result: 6.76 pJ at tt on the drawn column in the CI run, unmet and pending; on the schematic 3.78 pJ with the first of these fixes and 4.20 pJ with the larger comparator.
+       block on its own supply, in the datasheet. Result: 6.13 pJ at tt on the drawn column in the CI run of d66e0b9, unmet and pending, after the comparator was redrawn (254 to 200 fF of wiring) and the control cut from 2.30 to 2.13 pJ (scratch split run); about 3.7 pJ on schematics without wiring.
    * - FR-2
      - high
      - The sense bench did not deliver its levels, and 20 of 40 samples gave
@@ -126,45 +126,45 @@ schematic, or the CI run of ``signoff run``.
        read until 0.15 ns before STROBE, read 0.1 ns before STROBE, a coarse
        sweep of 16 mV steps and a fine one of 2 mV steps that starts 40 mV
        below the trip estimate.
-     - Sense bench, ``level_error_mv`` printed. Result: a figure in each of 40 samples at ss_cold on the drawn column in the CI run, mean - 3 sigma 123 mV. The level error is 4 to 6 mV, over the 1 mV aim, from the keeper's current through the switch; probes are placed by the measured level.
+     - Sense bench, ``level_error_mv`` printed. Result: the fine sweep's source is lowered by the release error measured in the coarse sweep, and its levels land within 0.92 mV of target in the 38 samples at ss_cold that gave a figure in the CI run of d66e0b9 (coarse sweep about 5 mV). Samples 14 and 26 gave no figure there, so the row is pending; the other 38 give mean - 3 sigma 220.6 mV.
    * - FR-3
      - high
      - Offset sigma 8.85 mV at ss_cold, and the 50 mV window levels only 3.4
        sigma from the upper threshold at ff_hot.
      - Larger input pair and latch devices sized for matching.
      - Hysteresis and window benches at five corners, window over 40 samples
-       at ss_cold. Result: offset sigma 4.70 mV at ss_cold over 40 seeds, from a run of the comparator alone outside the benches; window thresholds within 17.8 mV of their references at every corner in the CI run. window_mismatch misses in two of 40 samples and is pending.
+       at ss_cold. Result: offset sigma 4.70 mV at ss_cold over 40 seeds, from a run of the comparator alone outside the benches; latch nmos then enlarged to 3.6/0.3 um, because at VHI in test mode their mismatch counts nearly fully at the input. window_mismatch gives 64 in all 40 samples at ss_cold (CI run of d66e0b9). Under mismatch at ff_hot, outside the specification's rows, 2 of 35 samples give 63 (scratch run), which stands in the pending list.
    * - FR-4
      - medium
      - The held decision moved the sense trip point by 2 to 6 mV.
      - x1 and x2 see a load that does not follow the held state.
      - Hysteresis bench prints the trip point after each preset with TM low.
-       Result: 0.49 mV at worst (sf_cold) in the CI run.
+       Result: 0.31 mV at worst (ss_cold) at four corners in the CI run of d66e0b9; ff_hot gave no figure there and is pending.
    * - FR-5
      - medium
      - The sampled reference followed RBL down by 16 to 26 mV before STROBE
        in a read of 0.
      - The tail node is held at VDD before STROBE.
      - Sense bench prints ``sample_one_mv`` and ``sample_zero_mv`` (sampled
-       reference less REF 0.1 ns before STROBE). Result: within 1.1 mV on the schematic comparator at every corner (hysteresis bench, CI run). On the drawn column at ss_cold the sampled reference sits 27 to 32 mV below REF before STROBE (sense bench, CI run); open.
+       reference less REF 0.1 ns before STROBE). Result: within 0.9 mV on the schematic comparator at four corners (hysteresis bench, CI run of d66e0b9). On the redrawn column at ss_cold the sampled reference sits 1.1 to 3.3 mV below REF before STROBE over 38 samples (sense bench, same run), once over the 3 mV aim; at tt a scratch column run gave up to 4.5 mV in a read of 0. Open.
    * - FR-6
      - medium
      - x1 and x2 stalled near VDD/2 for 1.0 to 1.6 ns at ss_cold.
      - More regeneration gain and less load on x1 and x2.
-     - Hysteresis bench prints the decision time at 2 mV. Result: 0.64 ns at ss_cold on the schematic in the CI run, over the 0.6 ns aim; STROBE to Q on the drawn column is 1.64 ns at ss_cold.
+     - Hysteresis bench prints the decision time at 2 mV. Result: 0.76 ns at ss_cold, 0.46 to 0.65 ns elsewhere, on the schematic in the CI run of d66e0b9, over the 0.6 ns aim since the latch nmos grew for matching; STROBE to Q on the drawn column is 1.62 ns at ss_cold (column.toml in the same run).
    * - FR-7
      - medium
      - The hysteresis sweep started too near the trip point, before REF had
        settled, and gave no figure at ss_cold.
      - Sweeps start 40 mV away, after REF has settled.
-     - Hysteresis row at five corners. Result: met at five corners, 24.0 to 26.2 mV, sweeps starting 38 to 39 mV away (CI run).
+     - Hysteresis row at five corners. Result: 22.0 to 24.3 mV at four corners in the CI run of d66e0b9; ff_hot gave no figure there and is pending.
    * - FR-8
      - medium
      - A window bench whose switch lets go before STROBE sees the keeper's
        ramp, not the forced level.
      - Each level printed beside its two bits, within 2 mV of its target.
      - Window bench at five corners and 40 samples at ss_cold. Result:
-       64 of 64 at five corners, worst margins 27.1 to 29.1 mV, levels within 1.4 mV of target (CI run); under mismatch 63 in sample 24 and a time-step stop in sample 6, pending.
+       64 of 64 at five corners, worst margins 14.4 to 22.2 mV, and 64 in all 40 samples at ss_cold (CI run of d66e0b9). The bench clock comes from ideal sources, because its inverters stopped in the supply ramp.
    * - FR-9
      - low
      - The common-mode kick is 200 to 280 mV; its differential part is 4 to
@@ -175,4 +175,4 @@ schematic, or the CI run of ``signoff run``.
      - low
      - STROBE comes 0.3 to 0.4 ns after the read-0 bitline has its swing.
      - None now; a replica-bitline strobe is later work.
-     - Access bench at five corners. Result: 1.25 to 2.89 ns over five corners on the drawn column (CI run).
+     - Access bench at five corners. Result: 1.37 to 3.16 ns over five corners on the drawn column, with the other columns' loads on the control's nets (CI run of d66e0b9).

@@ -371,3 +371,16 @@ fF). With the input pair at the bottom, RBL ran the full height of the cell
 and the sampled reference sat 6.3 mV off REF at ss_cold. The drawing was not
 kept. A comparator whose tail, pair and latch are stacked in columns, with d1
 and d2 on short vertical straps, is what remains to be tried.
+
+Benches without a figure after the latch and control changes
+------------------------------------------------------------
+
+The CI run of commit d66e0b9, the first with the larger latch nmos and the
+rebuilt control together, gave no figure in three places. The sense bench
+stopped in samples 14 and 26 of 40 at ss_cold because no probe of either sweep
+read the other value. The hysteresis bench's sweep from 0 never left 0 at
+ff_hot. The settle bench found REF still moving at the end of its step at
+ss_cold. The latch alone, with the old control, met hysteresis at every
+corner in scratch runs, and the control alone was run only at tt for
+hysteresis and with 8 sense samples. The cause of each is not found yet, and
+they stand in the pending list.
