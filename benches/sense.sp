@@ -153,11 +153,12 @@ meas tran strobe_at when v(strobe)=$&const.half rise=1
 let const.release_at = strobe_at - clock_at - 0.15e-9
 alterparam release = $&const.release_at
 
-* coarse: 12 levels 16 mV apart from 160 mV below VSENSE. the keeper lifts the
-* floating bitline while the latch decides, which puts the trip point about
-* 90 mV below the sampled reference at ss_cold
-let const.first_level = const.sense - 0.16
-let const.base_level = const.sense - 0.144
+* coarse: 12 levels 16 mV apart from 100 mV below VSENSE to 76 mV above it.
+* over 40 samples at ss_cold the trip point lay from 21 mV below the sampled
+* reference to 41 mV above it; a sweep that stopped 21 mV above it left two
+* samples without a figure
+let const.first_level = const.sense - 0.10
+let const.base_level = const.sense - 0.084
 alterparam first = $&const.first_level
 alterparam base = $&const.base_level
 alterparam step = 0.016

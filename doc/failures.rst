@@ -373,14 +373,36 @@ kept. A comparator whose tail, pair and latch are stacked in columns, with d1
 and d2 on short vertical straps, is what remains to be tried.
 
 Benches without a figure after the latch and control changes
-------------------------------------------------------------
+--------------------------------------------------------------
 
 The CI run of commit d66e0b9, the first with the larger latch nmos and the
-rebuilt control together, gave no figure in three places. The sense bench
-stopped in samples 14 and 26 of 40 at ss_cold because no probe of either sweep
-read the other value. The hysteresis bench's sweep from 0 never left 0 at
-ff_hot. The settle bench found REF still moving at the end of its step at
-ss_cold. The latch alone, with the old control, met hysteresis at every
-corner in scratch runs, and the control alone was run only at tt for
-hysteresis and with 8 sense samples. The cause of each is not found yet, and
-they stand in the pending list.
+rebuilt control together, gave no figure in three places. None of the three
+came from the control; each had its own cause.
+
+* Sense, samples 14 and 26 of 40 at ss_cold: no probe of either sweep read the
+  other value. The coarse sweep ran from 154 mV below the sampled reference to
+  21 mV above it, set when the trip point sat well below it. Over the other 38
+  samples the trip point lay from 21 mV below to 30 mV above, and in these two
+  it lay 38 and 41 mV above (the same decks rerun with the wider sweep). The
+  coarse sweep now runs from 100 mV below VSENSE to 76 mV above it.
+* Hysteresis at ff_hot: the sense sweep from 0 never left 0 by 14 mV above
+  REF. The trim gate of the sampling capacitor went from 0.85 to 1.0 um for
+  the redrawn comparator, which added 2.1 fF to the schematic sampled
+  reference, and the hysteresis and window benches still gave their bitlines
+  the old 22.3 fF. The kick was no longer common mode: every trip point stood
+  9 to 12 mV above its place at four corners and 17 mV at ff_hot. The column
+  capacitance bench on the schematic gives 24.2 to 24.5 fF over its three
+  corners, and both benches now load their bitlines with 24.4 fF. The sense
+  offset at ff_hot went from beyond 14 mV to 0.7 mV, and at tt to -1.9 mV
+  (signoff sim, hysteresis at ff_hot and tt). The same error had made the
+  window bench under mismatch at ff_hot give 63 in 2 of 35 samples, outside
+  the specification's rows; with the bitlines matched it gives 64 in all 40
+  samples at ff_hot, worst margins 22.0 to 25.8 mV (signoff sim, window at
+  ff_hot with 40 samples).
+* Settle at ss_cold: REF moved 0.34 mV over the last four samples of the 60 ns
+  step to VLO, over the bench's 0.25 mV, so its final value was not known.
+  Its last tail there has a time constant of about 13 ns (the string's
+  resistance at the VLO tap with the decoupling and sampling capacitors), and
+  the run of commit 27e4ab1 had met the same test with 0.25 mV. The bench now
+  holds each tap for 100 ns; settle at ss_cold is 35.1 ns (signoff sim, settle
+  at ss_cold), within the 40 ns limit and under the sequencer's 60 ns wait.
