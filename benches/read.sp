@@ -38,6 +38,9 @@ CQ15 q15 0 15f
 * trapezoidal at 1e-3 runs three times faster than gear at 1e-4 on the whole
 * macro, and this bench judges logic levels and edges only
 .option method=trap reltol=1e-3
+* KLU gives the same bits, access and energy as the default solver on the whole
+* macro, in 22% less time
+.option klu
 * every supply starts at 0 V, so all-zero nodes are the true start; the
 * operating point of the whole macro at ss_cold took longer than the run
 .tran 100p {tstop} uic

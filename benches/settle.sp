@@ -16,8 +16,9 @@ VSTROBE strobe_in 0 pulse(0 {vdd} 81.25n 100p 100p 1.15n 5n)
 XSTROBE strobe_in strobe vdrv 0 tb_drive
 
 * test mode throughout; REFSEL steps 0.3 ns after a rising edge, as the sequencer drives it.
-* each tap is held 100 ns: REF's last tail at VLO and ss_cold has a 13 ns time
-* constant, and 60 ns left its final value still moving by 0.34 mV in the last 20 ns
+* VLO is held 100 ns: REF's last tail there has a 13 ns time constant at ss_cold,
+* and 60 ns left its final value still moving by 0.34 mV in the last 20 ns. the
+* step back to VHI, with about half that time constant, is held 60 ns
 VTM tm_in 0 pwl(0 0 1n {vdd})
 XTM tm_in tm vdrv 0 tb_drive
 VREFSEL refsel_in 0 pwl(0 0 1n {vdd} 100.3n {vdd} 100.4n 0 200.3n 0 200.4n {vdd})
@@ -103,7 +104,9 @@ XC13 rbl13 ref pchb strobe tm preset pval q13 vdd 0 esswin_comparator
 XC14 rbl14 ref pchb strobe tm preset pval q14 vdd 0 esswin_comparator
 XC15 rbl15 ref pchb strobe tm preset pval q15 vdd 0 esswin_comparator
 
-.tran 0.2n 300n
+* KLU gives the same figures as the default solver here, 20% sooner
+.option klu
+.tran 0.2n 260n
 .control
 save v(ref) v(refsel) v(pchb) v(vddl) i(vddl)
 run

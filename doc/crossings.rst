@@ -7,9 +7,11 @@ crossings that the specification's ranges allow and no locked corner names,
 and with the passives at the corner opposite to the transistors. These runs are
 outside CI and come from ``make crossings`` (``benches/crossings.py``), which
 writes ``build/crossings/summary.txt``. The figures below are from its run of
-2026-12-24 on the tree of commit d06c8e5, with the drawn column extracted in
-the access bench and the bitcell and comparator on their schematics. Every run
-finished and every row met its limit there.
+2026-12-24 on the tree of the commit that brought this text (the settle bench
+holding VLO 100 ns and VHI 60 ns, KLU in the settle and access benches), with
+the drawn column extracted
+in the access bench and the bitcell and comparator on their schematics. Every
+run finished and every row met its limit there.
 
 Process, supply and temperature
 -------------------------------
@@ -29,21 +31,21 @@ Command: ``signoff sim signoff/esswin.toml hold write access settle window
    * - ss devices, 1.08 V, 105 C
      - 436 / 223
      - 342
-     - 2.86
-     - 23.1
-     - 64, 27.8
+     - 3.14
+     - 29.2
+     - 64, 26.9
    * - ff devices, 1.32 V, -40 C
      - 508 / 259
      - 449
-     - 1.14
-     - 29.5
-     - 64, 23.9
+     - 1.26
+     - 31.9
+     - 64, 26.4
    * - fs devices, 1.32 V, 105 C
      - 461 / 199
      - 538
-     - 1.55
-     - 30.2
-     - 64, 28.4
+     - 1.71
+     - 33.7
+     - 64, 27.3
 
 Passives against the transistors
 --------------------------------
@@ -59,21 +61,21 @@ libraries swapped, and measured by the bench's own post script.
      - Ladder current (uA)
      - Window results (of 64), worst margin (mV)
    * - ff devices, 1.32 V, 105 C, passives at their corner (bcs)
-     - 29.4
-     - 75.9
-     - 64, 27.1
-   * - ff devices, 1.32 V, 105 C, passives at wcs
-     - 30.1
-     - 62.3
+     - 31.9
+     - 76.0
      - 64, 27.2
+   * - ff devices, 1.32 V, 105 C, passives at wcs
+     - 34.6
+     - 62.4
+     - 64, 27.1
    * - ss devices, 1.08 V, -40 C, passives at their corner (wcs)
-     - 28.9
-     - 51.8
-     - 64, 27.7
+     - 35.1
+     - 51.9
+     - 64, 27.1
    * - ss devices, 1.08 V, -40 C, passives at bcs
-     - 31.5
+     - 34.7
      - 63.2
-     - 64, 27.7
+     - 64, 27.2
 
 Not run here: the read, sense and hysteresis benches, and mismatch samples at
 any crossing.
