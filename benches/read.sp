@@ -4,8 +4,15 @@ esswin read bench: checkerboard and inverse on the whole macro
 .include $ROOT/spice/esswin.sp
 .include $ROOT/benches/read_vectors.sp
 
-* supplies from a ramp, the macro's own so that its energy is seen alone
-VDDM vddm 0 pwl(0 0 1n {vdd})
+* supplies from a ramp, the macro's own so that its energy is seen alone, and
+* one a block, so that the energy of each is seen too. the macro's blocks are
+* its own netlist with the supply pins apart (esswin_blocks)
+VCTL vdd_ctl 0 pwl(0 0 1n {vdd})
+VRDEC vdd_rdec 0 pwl(0 0 1n {vdd})
+VWDEC vdd_wdec 0 pwl(0 0 1n {vdd})
+VLAD vdd_lad 0 pwl(0 0 1n {vdd})
+VCOL vdd_col 0 pwl(0 0 1n {vdd})
+VWD vdd_wd 0 pwl(0 0 1n {vdd})
 VDRV vdrv 0 pwl(0 0 1n {vdd})
 
 * test controls held low
@@ -15,7 +22,7 @@ XS_REFSEL s_low refsel vdrv 0 tb_drive
 XS_PRESET s_low preset vdrv 0 tb_drive
 XS_PVAL s_low pval vdrv 0 tb_drive
 
-XMACRO clk re ra0 ra1 ra2 ra3 we wa0 wa1 wa2 wa3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tm refsel preset pval vddm 0 esswin
+XMACRO clk re ra0 ra1 ra2 ra3 we wa0 wa1 wa2 wa3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tm refsel preset pval vdd_ctl vdd_rdec vdd_wdec vdd_lad vdd_col vdd_wd 0 esswin_blocks
 
 * q loads
 CQ0 q0 0 15f
@@ -45,11 +52,11 @@ CQ15 q15 0 15f
 * operating point of the whole macro at ss_cold took longer than the run
 .tran 100p {tstop} uic
 .control
-save v(clk) v(vddm) i(vddm) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(clk) v(vdd_col) i(vctl) i(vrdec) i(vwdec) i(vlad) i(vcol) i(vwd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata read.txt v(clk) v(vddm) i(vddm) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata read.txt v(clk) v(vdd_col) i(vctl) i(vrdec) i(vwdec) i(vlad) i(vcol) i(vwd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

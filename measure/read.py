@@ -1,15 +1,19 @@
-"""Read bench figures: bits read back, access time and energy per read."""
+"""Read bench figures: bits read back, access time and energy per read, in all and by block."""
 
 from measure import pattern, waves
 
 SAMPLE_AFTER_NS = 4.8
 
+# each block's supply source in the read bench; the macro's energy is their sum
+SUPPLIES = {"control": "i(vctl)", "read_decoder": "i(vrdec)", "write_decoder": "i(vwdec)",
+            "ladder": "i(vlad)", "columns": "i(vcol)", "write_drivers": "i(vwd)"}
+
 
 def measure_read(data):
     time = waves.signal(data, "time")
     clock = waves.signal(data, "v(clk)")
-    supply = waves.signal(data, "v(vddm)")
-    current = waves.signal(data, "i(vddm)")
+    supply = waves.signal(data, "v(vdd_col)")
+    currents = {block: waves.signal(data, name) for block, name in SUPPLIES.items()}
     outputs = [waves.signal(data, f"v(q{bit})") for bit in range(pattern.BITS)]
     vdd = float(supply[-1])
     half = vdd / 2
@@ -44,9 +48,12 @@ def measure_read(data):
 
     start = pattern.edge_ns(energy_cycles[0]) * 1e-9
     stop = start + len(energy_cycles) * pattern.PERIOD_NS * 1e-9
-    charge = -waves.integral(time, current, start, stop)
-    energy = charge * vdd / len(energy_cycles)
-    return {"bits_ok": float(bits_ok), "access_ns": access * 1e9, "energy_pj": energy * 1e12}
+    # a source's current is negative while it delivers charge
+    energy = {block: -waves.integral(time, current, start, stop) * vdd / len(energy_cycles)
+              for block, current in currents.items()}
+    figures = {"bits_ok": float(bits_ok), "access_ns": access * 1e9, "energy_pj": sum(energy.values()) * 1e12}
+    figures.update({f"energy_{block}_pj": value * 1e12 for block, value in energy.items()})
+    return figures
 
 
 def measure():

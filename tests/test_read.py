@@ -6,8 +6,15 @@ from measure import pattern, read, waves
 VDD = 1.2
 
 
-def synthetic(delay_ns=1.5, current_ua=400.0, flip=None):
-    """Q follows each read's expected word delay_ns after the clock edge."""
+SUPPLIES = ["i(vctl)", "i(vrdec)", "i(vwdec)", "i(vlad)", "i(vcol)", "i(vwd)"]
+
+
+def synthetic(delay_ns=1.5, current_ua=400.0, flip=None, currents=None):
+    """Q follows each read's expected word delay_ns after the clock edge.
+
+    The columns' supply carries current_ua and the other blocks nothing, unless
+    currents gives each supply its own current in uA.
+    """
     time = np.arange(0.0, pattern.stop_ns(), 0.01) * 1e-9
     clock = np.zeros_like(time)
     outputs = np.zeros((pattern.BITS, time.size))
@@ -21,8 +28,10 @@ def synthetic(delay_ns=1.5, current_ua=400.0, flip=None):
             word[3] = 1 - word[3]
         for bit in range(pattern.BITS):
             outputs[bit][time >= edge + delay_ns * 1e-9] = VDD * word[bit]
-    data = {"time": time, "v(clk)": clock, "v(vddm)": np.full_like(time, VDD),
-            "i(vddm)": np.full_like(time, -current_ua * 1e-6)}
+    data = {"time": time, "v(clk)": clock, "v(vdd_col)": np.full_like(time, VDD)}
+    currents = currents or {"i(vcol)": current_ua}
+    for name in SUPPLIES:
+        data[name] = np.full_like(time, -currents.get(name, 0.0) * 1e-6)
     for bit in range(pattern.BITS):
         data[f"v(q{bit})"] = outputs[bit]
     return data
@@ -49,6 +58,33 @@ def test_perfect_reads_give_known_figures():
     assert figures["bits_ok"] == 512
     assert figures["access_ns"] == pytest.approx(1.5, abs=0.02)
     assert figures["energy_pj"] == pytest.approx(400e-6 * VDD * 5e-9 * 1e12, rel=1e-3)
+
+
+def test_energy_is_split_by_block_and_summed():
+    # unequal currents on every supply, so a swapped or dropped source shows
+    currents = {name: 10.0 * (index + 1) for index, name in enumerate(SUPPLIES)}
+    figures = read.measure_read(synthetic(currents=currents))
+    per_ua = VDD * 5e-9 * 1e12 * 1e-6
+    assert figures["energy_control_pj"] == pytest.approx(10 * per_ua, rel=1e-3)
+    assert figures["energy_read_decoder_pj"] == pytest.approx(20 * per_ua, rel=1e-3)
+    assert figures["energy_write_decoder_pj"] == pytest.approx(30 * per_ua, rel=1e-3)
+    assert figures["energy_ladder_pj"] == pytest.approx(40 * per_ua, rel=1e-3)
+    assert figures["energy_columns_pj"] == pytest.approx(50 * per_ua, rel=1e-3)
+    assert figures["energy_write_drivers_pj"] == pytest.approx(60 * per_ua, rel=1e-3)
+    assert figures["energy_pj"] == pytest.approx(210 * per_ua, rel=1e-3)
+
+
+def test_sinking_supply_lowers_the_energy():
+    # a block that returns charge counts against the sum, not for it
+    figures = read.measure_read(synthetic(currents={"i(vcol)": 400.0, "i(vlad)": -100.0}))
+    assert figures["energy_pj"] == pytest.approx(300e-6 * VDD * 5e-9 * 1e12, rel=1e-3)
+
+
+def test_missing_supply_fails():
+    data = synthetic()
+    del data["i(vlad)"]
+    with pytest.raises(waves.MeasureError):
+        read.measure_read(data)
 
 
 def test_slower_output_gives_longer_access():
