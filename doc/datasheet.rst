@@ -15,7 +15,7 @@ capacitance; the other blocks are simulated from their schematics, with
 estimated wire loads on the control nets. The hysteresis, window, settle, hold
 and write benches use the schematic comparator and bitcell. The run that made
 each figure is named beside it; "the CI run" is one run of ``.ci/run`` on a
-clean clone of commit 27e4ab1, whose circuits and benches this text describes.
+clean clone of commit 8878249, whose circuits and benches this text describes.
 
 Ports
 -----
@@ -111,53 +111,58 @@ at most once, 0.3 ns after the edge, and every Q bit toggles.
    * - tt
      - 512
      - 1.89
-     - 6.76
+     - 6.13
    * - ss_cold
      - 512
-     - 3.08
-     - 5.35
+     - 3.07
+     - 4.83
    * - ff_hot
      - 512
-     - 1.34
-     - 8.71
+     - 1.35
+     - 7.93
    * - sf_cold
      - 512
      - 2.34
-     - 5.42
+     - 4.91
    * - fs_hot
      - 512
-     - 2.43
-     - 5.49
+     - 2.44
+     - 4.99
 
 The read energy misses its limit on the drawn columns and stands in
-``signoff/pending``. The drawn comparator carries 267 fF of wiring, 12 to 16 fF
-on each net, which every read switches in all 16 columns. The split by block
-below is from a run of the same bench at tt with each block on its own supply,
-every block on its schematic and the column without wiring capacitance, so it
-shows where the energy goes and not the drawn figure. That run gave 4.01 pJ in
-all.
+``signoff/pending`` after three recorded attempts (two comparator drawings and
+the control, in the document Design failures). The read bench feeds every
+block from its own supply (``esswin_blocks``, the macro's own netlist with the
+supply pins apart), so the split below is from the same CI run at tt and adds
+up to the drawn figure. The control's share holds the PCHB and STROBE wiring
+of the drawn columns that it drives; the columns' share holds the comparators,
+cells and precharge with their own wiring. Every read strobes all 16
+comparators, so the columns' share is the one that must fall most.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block (schematic, tt)
+   * - Block (drawn columns, tt)
      - Energy per read (pJ)
-   * - 16 comparators
-     - 1.63
-   * - control (clock, latch enable, phases, precharge enable, replica, strobe)
-     - 1.39
+   * - 16 columns (comparators, cells, precharge)
+     - 3.65
+   * - control (clock, latches, phases, replicas, precharge enable, strobe)
+     - 1.68
    * - ladder (string current)
-     - 0.38
+     - 0.37
    * - read decoder
-     - 0.29
-   * - bitcells and precharge of 16 columns
-     - 0.25
-   * - write drivers and write decoder
+     - 0.36
+   * - 16 write drivers
      - 0.07
+   * - write decoder
+     - 0.01
+   * - macro
+     - 6.13
 
 Access bench: the drawn column between two drawn neighbours reading the
-opposite data, the other 13 columns as wordline loads, row 15 after row 0 and
-back, and a write of opposite data to row 3 in the same cycle.
+opposite data, the other 13 columns as wordline loads and as their extracted
+loads on PCHB and STROBE, the other write drivers' gates on WPH, row 15 after
+row 0 and back, and a write of opposite data to row 3 in the same cycle.
 
 .. list-table::
    :header-rows: 1
@@ -165,39 +170,44 @@ back, and a write of opposite data to row 3 in the same cycle.
    * - Corner
      - Access, CLK to Q (ns, limit 4.0)
    * - tt
-     - 1.76
+     - 1.93
    * - ss_cold
-     - 2.89
+     - 3.16
    * - ff_hot
-     - 1.25
+     - 1.37
    * - sf_cold
-     - 2.20
+     - 2.40
    * - fs_hot
-     - 2.28
+     - 2.50
 
-Drawn column alone (``signoff run signoff/column.toml``): DRC with no error in
-the kit's deck, LVS match and capacitance extraction for the bitcell, the
-precharge, the comparator and the column; a read of 1 and of 0 on the
-extracted column at tt, ss_cold and ff_hot, with STROBE to Q 0.66 to 1.64 ns
-(worst at ss_cold, own limit 2.75 ns, the 4.0 ns access less the 1.25 ns from
-CLK to STROBE). The extracted bitline outside the comparator is 31.5 fF and the
-sampled reference 31.6 to 31.8 fF (+0.4 to +1.0%). The column is 11241 um2,
-the bitcell 170.7 um2 and the comparator 4038 um2.
+Drawn column alone (``signoff run signoff/column.toml``, in the CI run): DRC
+with no error in the kit's deck, LVS match and capacitance extraction for the
+bitcell, the precharge, the comparator and the column; a read of 1 and of 0 on
+the extracted column at tt, ss_cold and ff_hot, with STROBE to Q 0.67 to
+1.62 ns (worst at ss_cold, own limit 2.75 ns, the 4.0 ns access less the
+1.25 ns from CLK to STROBE). The sampled reference matches the extracted
+bitline outside the comparator within -0.39 to +0.39% over the three corners.
+The column is 6794 um2, the bitcell 170.7 um2, the precharge 139.6 um2 and the
+comparator 1911 um2; its input pair and latch are drawn interleaved with
+dummies.
 
 Sense bench: the drawn column with the decoder, the control and the ladder,
 from a supply ramp, with the cells written through the write port. Rows 0 (1)
 and 1 (0) are read, then row 0 is read twelve times with its bitline held at a
 level from the end of the previous read until 0.15 ns before STROBE, first in
-16 mV steps and then in 2 mV steps, so that the comparator decides on a
-floating bitline with its own kick. Levels are read 0.1 ns before STROBE, and
-each read is judged against the trip point of its own sample. Over 40 samples
-at ss_cold the margin (the worse of the two sides) is 203 mV mean with 26.7 mV
-sigma, so mean - 3 sigma is 123 mV against a limit of 60 mV. Every sample gave
-a figure. The trip point lies -46 to +12 mV from the sampled reference, with
-12.6 mV sigma, because the keeper lifts the floating bitline while the latch
-decides. The bench's level error is 4 to 6 mV, from the keeper's current
-through the level switch, and the sampled reference sits 27 to 32 mV below
-REF before STROBE on the drawn column.
+16 mV steps from 100 mV below VSENSE to 76 mV above it, then in 2 mV steps
+across the trip point, so that the comparator decides on a floating bitline
+with its own kick. The fine sweep's source is lowered by the release error
+that the coarse sweep measured near the trip point. Levels are read 0.1 ns
+before STROBE, and each read is judged against the trip point of its own
+sample. Over 40 samples at ss_cold the margin (the worse of the two sides) is
+265.2 mV mean with 15.7 mV sigma, so mean - 3 sigma is 218.1 mV against a limit
+of 60 mV, and every sample gave a figure. The trip point lies -20.7 to +41.2 mV
+from the sampled reference, 7.1 mV mean and 15.7 mV sigma: the strobe pulls
+both inputs down by about 230 mV at ss_cold, the decision then takes over a
+nanosecond, and the keeper lifts the floating bitline meanwhile. The fine
+levels land within 0.9 mV of their targets (2.9 to 5.7 mV in the coarse
+sweep), and the sampled reference sits 1.1 to 3.3 mV below REF before STROBE.
 
 Hold and write benches: butterfly of the schematic bitcell with its storage
 nodes forced from the bench, and the highest WBL level that flips the cell.
@@ -236,8 +246,11 @@ wordline and both write bitlines high, is 178 to 266 mV over the five
 corners, worst at fs_hot (own limit above 0).
 
 Hysteresis bench: the schematic comparator on a bitline of 16 read ports, the
-precharge and keeper and wire, with the ladder and the control. Every sweep
-starts about 40 mV from its trip point after REF has settled.
+precharge and keeper and wire, 24.4 fF in all like the schematic sampled
+reference, with the ladder and the control. Every sweep starts 34 to 39 mV
+from its trip point after REF has settled. The decision at 2 mV is the time
+from STROBE until x1 and x2 are VDD/2 apart, 2 mV from the trip point; at
+ss_cold it is over the 0.6 ns aimed at (design review, FR-6).
 
 .. list-table::
    :header-rows: 1
@@ -247,43 +260,47 @@ starts about 40 mV from its trip point after REF has settled.
      - Sense trip after preset 0 / 1 (mV)
      - Decision at 2 mV (ns)
    * - tt
-     - 24.1 / 26.0
-     - -0.11 / -0.10
-     - 0.35
-   * - ss_cold
-     - 24.0 / 25.4
-     - -1.18 / -1.03
-     - 0.64
-   * - ff_hot
-     - 26.0 / 26.2
-     - 2.05 / 2.06
-     - 0.27
-   * - sf_cold
-     - 24.1 / 25.6
-     - -0.55 / -1.04
-     - 0.48
-   * - fs_hot
-     - 24.1 / 24.7
-     - 0.33 / 0.37
+     - 24.2 / 23.9
+     - -1.94 / -1.94
      - 0.45
+   * - ss_cold
+     - 19.9 / 24.8
+     - -4.58 / -4.13
+     - 0.73
+   * - ff_hot
+     - 26.1 / 26.3
+     - 0.72 / 0.72
+     - 0.40
+   * - sf_cold
+     - 22.1 / 23.3
+     - -2.28 / -2.27
+     - 0.56
+   * - fs_hot
+     - 24.0 / 24.1
+     - -2.09 / -1.96
+     - 0.61
 
-Window bench: 16 schematic comparators on their bitline loads, the ladder and
-the control, four groups of four columns at 50 mV inside and outside VHI and
-VLO, each read 30 ns after its preset. Every corner gives 64 correct results of
-64, with worst margins of 27.1 mV (ff_hot) to 29.1 mV (fs_hot) and every level
-within 1.4 mV of its target. Over 40 samples at ss_cold, 38 give 64, sample
-24 gives 63 (its column 0 reads 0 at VHI + 50 mV after a preset 0) and sample
-6 stops with too small a time step in the clock driver at 2.5 ns. The row
-window_mismatch stands in ``signoff/pending``. A run of one comparator alone
-outside the benches gave an offset sigma of 4.70 mV at ss_cold over 40 seeds.
+Window bench: 16 schematic comparators on bitline loads matched to their
+sampled references, the ladder and the control, four groups of four columns
+at 50 mV inside and outside VHI and VLO, each read 30 ns after its preset.
+Every corner gives 64 correct results of 64, with worst margins of 26.9 mV (tt)
+to 28.5 mV (fs_hot) and every level within 1.6 mV of its target. Over 40
+samples at ss_cold every sample gives 64, with worst margins of 22.7 to
+26.7 mV. Outside CI and the specification's rows, 40 samples at ff_hot also
+give 64 each, with worst margins of 22.0 to 25.8 mV (signoff sim, window at
+ff_hot with 40 samples, on commit bffcf84's benches). A run of one comparator
+alone outside the benches gave an offset sigma of 4.70 mV at ss_cold over 40
+seeds, before the latch nmos grew to 3.6/0.3 um.
 
 Settle bench: the ladder, the mux and the decoupling with 16 schematic
-comparators sampling REF every cycle, REFSEL stepped both ways in test mode.
-REF settles within 1 mV of a new tap in 28.5 to 29.6 ns over the five corners
-(own limit 40 ns; the sequencer waits 60 ns).
+comparators sampling REF every cycle, REFSEL stepped down to VLO for 100 ns
+and back to VHI for 60 ns in test mode. REF settles within 1 mV of a new tap
+in 31.9 to 35.1 ns over the five corners, worst at ss_cold, where its last
+tail at VLO has a time constant of about 13 ns (own limit 40 ns; the
+sequencer waits 60 ns). The ladder draws 52 to 76 uA.
 
-The corner crossings outside CI are in the document Corner crossings; every
-row met there.
+The corner crossings outside CI are in the document Corner crossings, from
+``make crossings`` on the tree of commit f198d97; every row met there.
 
 Noise
 -----
@@ -294,33 +311,47 @@ No ``.noise`` estimate of the comparator's input noise has been run yet.
 CPU time
 --------
 
-Times are per run, on 8 cores shared by all runs of the CI run, which took 34
-minutes of wall time in all (the aim is 30).
+Times are the wall time of one run while 8 runs share the 8 cores, in the CI
+run, which took 41 minutes in all (2457 s; the aim is 30). The spec check alone
+took 2380 s for 18505 s of runs. Runs alone on the machine are about a third
+faster (the sense bench 101 s a sample against 133 to 170 s here), so the runs
+contend for more than the cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time of one run
+     - Time of one run
+     - Runs
    * - read
-     - 12 to 20 min a corner
+     - 895 to 1080 s
+     - 5
    * - access
-     - about 2 min a corner
+     - 122 to 158 s
+     - 5
    * - sense
-     - about 2 min a sample
+     - 133 to 170 s
+     - 40
    * - hysteresis
-     - about 5 min a corner
+     - 331 to 359 s
+     - 5
    * - window
-     - about 1 to 1.5 min a corner or sample
-   * - hold, write
-     - a few seconds a sample
+     - 74 to 99 s
+     - 45
    * - settle
-     - about 2 min a corner
+     - 157 to 186 s
+     - 5
+   * - hold
+     - 1 to 2 s
+     - 205
+   * - write
+     - about 1 s
+     - 40
 
 Not yet built
 -------------
 
 The real-number model and the vmin figure, the sequencer with its bench and
 flow, and the planted faults in the hysteresis and in the logic are not built.
-They stand in ``signoff/pending`` with their reasons, beside the read energy
-and the window under mismatch.
+They stand in ``signoff/pending`` with their reasons, beside the read energy.
+The datasheet's plots and the noise estimate are not made yet either.

@@ -25,25 +25,25 @@ Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of commit 27e4ab1 (`signoff run` on `signoff/column.toml`, SIGNOFF PASS, and on `signoff/esswin.toml`, SIGNOFF OPEN with the rows of `signoff/pending`; 34 minutes on 8 cores). "Drawn" means the extracted column; the hysteresis, window, hold and write figures are from the schematic comparator and bitcell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Figures come from one run of `.ci/run` on a clean clone of commit 8878249 (`signoff run` on `signoff/column.toml`, SIGNOFF PASS, and on `signoff/esswin.toml`, SIGNOFF OPEN with the rows of `signoff/pending`; 41 minutes on 8 cores, over the 30 minutes aimed at). "Drawn" means the extracted column; the hysteresis, window, settle, hold and write figures are from the schematic comparator and bitcell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Checkerboard and inverse, whole macro (function_typical, checkerboard) | 512 bits | 512 bits, drawn columns | every corner | met |
-| Read access (access_time) | at most 4.0 ns | 2.89 ns, drawn column | ss_cold | met |
-| Read energy (read_energy) | at most 4 pJ | 6.76 pJ, drawn columns | tt | unmet, pending |
-| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 123 mV, drawn column, 40 samples | ss_cold | met |
+| Read access (access_time) | at most 4.0 ns | 3.16 ns, drawn column | ss_cold | met |
+| Read energy (read_energy) | at most 4 pJ | 6.13 pJ, drawn columns | tt | unmet after three recorded attempts, pending |
+| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 218 mV, drawn column, 40 samples | ss_cold | met |
 | Hold margin, mean - 4 sigma | at least 150 mV | 357 mV, 40 samples | ff_hot at 1.08 V, 105 C | met |
 | Write margin, mean - 4 sigma | at least 100 mV | 202 mV, 40 samples | ss_cold | met |
 | Write-port margin (own row) | above 0 mV | 178 mV | fs_hot | met |
-| REF settling (own row) | at most 40 ns | 29.6 ns | tt | met |
-| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 24.0 to 26.2 mV | every corner | met |
-| Window results (window) | 64 | 64, worst margin 27.1 mV | every corner | met |
-| Window results under mismatch (window_mismatch) | 64 in every sample | 63 in sample 24, no figure in sample 6 (time step), 64 in the other 38 | ss_cold | unmet, pending |
-| Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0 | 0 errors, match, 2 reads | clean, match, 2 reads, STROBE to Q 1.64 ns | tt, ss_cold, ff_hot | met |
+| REF settling (own row) | at most 40 ns | 35.1 ns | ss_cold | met |
+| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 19.9 to 26.3 mV | every corner | met |
+| Window results (window) | 64 | 64, worst margin 26.9 mV | every corner | met |
+| Window results under mismatch (window_mismatch) | 64 in every sample | 64 in all 40 samples, worst margin 22.7 mV | ss_cold | met |
+| Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0 | 0 errors, match, 2 reads | clean, match, 2 reads, STROBE to Q 1.62 ns | tt, ss_cold, ff_hot | met |
 | Model agreement, vmin, sequencer | | | | not built, listed in `signoff/pending` |
 
-The crossings outside the locked corners (slow and hot at 1.08 V, fast and cold at 1.32 V, fs and hot at 1.32 V, and passives against the transistors) are in `doc/crossings.rst`; every row met there.
+The crossings outside the locked corners (slow and hot at 1.08 V, fast and cold at 1.32 V, fs and hot at 1.32 V, and passives against the transistors) are in `doc/crossings.rst`, from `make crossings` on the tree of commit f198d97; every row met there.
 
 ## Sign-off
 
@@ -62,7 +62,7 @@ make check
 
 | Target | What it does |
 |---|---|
-| `make read CORNER=ss VDD=1.08 TEMP=-40` | writes and reads the checkerboard and its inverse on the whole macro, prints bits read, access time and read energy |
+| `make read CORNER=ss VDD=1.08 TEMP=-40` | writes and reads the checkerboard and its inverse on the whole macro, prints bits read, access time and read energy in all and by block |
 | `make margins SEEDS=40` | hold margin, write margin and the sense bench's offset and margin under mismatch |
 | `make window CORNER=ff TEMP=105` | forces read bitline levels inside and outside the band and prints each column's two bits |
 | `make layout` | draws the column and its blocks into `build/layout/` with Magic |
@@ -78,7 +78,7 @@ CORNER takes tt, ss, ff, sf, fs or a corner's full name. VDD and TEMP default to
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file |
+| spice/ | one subcircuit a file; `esswin.sp` holds the macro `esswin` and the same blocks with a supply pin each, `esswin_blocks` |
 | layout/ | the Magic script of the read column and its PNG script |
 | benches/ | ngspice decks, their input generator and the make targets' driver |
 | measure/ | waveform measurements in Python, tested in tests/ |
