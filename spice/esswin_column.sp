@@ -1,4 +1,4 @@
-.subckt esswin_column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL WBLB RBL PCHB STROBE REF TM PRESET PVAL Q VDD VSS
+.subckt esswin_column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL WBLB RBL PCHB STROBE REF REFS TM PRESET PVAL Q VDD VSS
 
 * cells, row 0 nearest the precharge
 XCELL0 WWL0 WBL WBLB RWL0 RBL VDD VSS esswin_bitcell
@@ -19,6 +19,6 @@ XCELL14 WWL14 WBL WBLB RWL14 RBL VDD VSS esswin_bitcell
 XCELL15 WWL15 WBL WBLB RWL15 RBL VDD VSS esswin_bitcell
 
 XPRE RBL PCHB VDD VSS esswin_precharge
-XCMP RBL REF PCHB STROBE TM PRESET PVAL Q VDD VSS esswin_comparator
+XCMP RBL REF REFS PCHB STROBE TM PRESET PVAL Q VDD VSS esswin_comparator
 
 .ends

@@ -1,4 +1,4 @@
-.subckt esswin_comparator RBL REF PCHB STROBE TM PRESET PVAL Q VDD VSS
+.subckt esswin_comparator RBL REF REFS PCHB STROBE TM PRESET PVAL Q VDD VSS
 
 * reference sampling
 xpchinv pch PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -16,11 +16,11 @@ xcjunction2 ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=1u l=1.0u
 
 * strongarm latch
-xtail common STROBE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+xtail common STROBE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * holds the tail node at VDD before the strobe; left floating it follows RBL
 * and drags the sampled reference through the gate of xin2. wide, because a
 * bitline falling fast just before the strobe still pulls the node through xin1
-xresetc common STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+xresetc common STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xin1 d1 RBL common VSS sg13_lv_nmos w=8u l=0.3u ng=4 $ 2.4 um2 each, 3.6 mV for the pair
 xin2 d2 ref_sample common VSS sg13_lv_nmos w=8u l=0.3u ng=4
 * the pair's gain before the latch fires is only about 1.3 at VHI and ss_cold,
@@ -54,13 +54,14 @@ xhyst2 hyst2 hold0 VSS VSS sg13_lv_nmos w=0.15u l=0.8u
 * hysteresis steering
 xtminvn tmb TM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xtminvp tmb TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* the hold gates swing to REF, not VDD, so that the pair's current follows the
-* input pair's overdrive and h stays near 20 mV at both references and every corner
-xnor1pa nor1 tmb REF VDD sg13_lv_pmos w=0.3u l=0.13u
+* the hold gates swing to REFS, a copy of the selected tap, so that the pair's
+* current follows the input pair's overdrive. charging them from REF itself
+* pulled REF 27 to 102 mV down after each preset once drawn
+xnor1pa nor1 tmb REFS VDD sg13_lv_pmos w=0.3u l=0.13u
 xnor1pb hold1 statebar nor1 VDD sg13_lv_pmos w=0.3u l=0.13u
 xnor1na hold1 tmb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xnor1nb hold1 statebar VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor0pa nor0 tmb REF VDD sg13_lv_pmos w=0.3u l=0.13u
+xnor0pa nor0 tmb REFS VDD sg13_lv_pmos w=0.3u l=0.13u
 xnor0pb hold0 state nor0 VDD sg13_lv_pmos w=0.3u l=0.13u
 xnor0na hold0 tmb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xnor0nb hold0 state VSS VSS sg13_lv_nmos w=0.3u l=0.13u
