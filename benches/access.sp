@@ -14,14 +14,14 @@ XS_PVAL s_low pval vdrv 0 tb_drive
 XCTL clk re we rph wph pchb strobe latch widle vddm 0 esswin_control
 XRDEC ra0 ra1 ra2 ra3 rph latch rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddm 0 esswin_decoder
 XWDEC wa0 wa1 wa2 wa3 wph latch wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vddm 0 esswin_decoder
-XLAD tm refsel ref vddm 0 esswin_ladder
+XLAD tm refsel ref refs vddm 0 esswin_ladder
 
 * sensed column and its two neighbours
-XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl wblb rbl pchb strobe ref tm preset pval q vddm 0 esswin_column
+XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl wblb rbl pchb strobe ref refs tm preset pval q vddm 0 esswin_column
 XWD d latch wph widle wbl wblb vddm 0 esswin_write_driver
-XLEFT rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl_l wblb_l rbl_l pchb strobe ref tm preset pval q_l vddm 0 esswin_column
+XLEFT rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl_l wblb_l rbl_l pchb strobe ref refs tm preset pval q_l vddm 0 esswin_column
 XWDL dn latch wph widle wbl_l wblb_l vddm 0 esswin_write_driver
-XRIGHT rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl_r wblb_r rbl_r pchb strobe ref tm preset pval q_r vddm 0 esswin_column
+XRIGHT rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl_r wblb_r rbl_r pchb strobe ref refs tm preset pval q_r vddm 0 esswin_column
 XWDR dn latch wph widle wbl_r wblb_r vddm 0 esswin_write_driver
 
 * the other 13 columns as gate loads on each wordline

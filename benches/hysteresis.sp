@@ -72,10 +72,10 @@ XWL wl_in wl vdd 0 tb_drive
 VLEVEL level 0 pwl(0 0 1n {vdd*9/12-0.04} 57.8n {vdd*9/12-0.04} 62.4n {vdd*9/12-0.04} 62.8n {vdd*9/12-0.04} 67.4n {vdd*9/12-0.04} 67.8n {vdd*9/12-0.028} 72.4n {vdd*9/12-0.028} 72.8n {vdd*9/12-0.02} 77.4n {vdd*9/12-0.02} 77.8n {vdd*9/12-0.014} 82.4n {vdd*9/12-0.014} 82.8n {vdd*9/12-0.01} 87.4n {vdd*9/12-0.01} 87.8n {vdd*9/12-0.007} 92.4n {vdd*9/12-0.007} 92.8n {vdd*9/12-0.005} 97.4n {vdd*9/12-0.005} 97.8n {vdd*9/12-0.0045} 102.4n {vdd*9/12-0.0045} 102.8n {vdd*9/12-0.004} 107.4n {vdd*9/12-0.004} 107.8n {vdd*9/12-0.0035} 112.4n {vdd*9/12-0.0035} 112.8n {vdd*9/12-0.003} 117.4n {vdd*9/12-0.003} 117.8n {vdd*9/12-0.0025} 122.4n {vdd*9/12-0.0025} 122.8n {vdd*9/12-0.002} 127.4n {vdd*9/12-0.002} 127.8n {vdd*9/12-0.0015} 132.4n {vdd*9/12-0.0015} 132.8n {vdd*9/12-0.001} 137.4n {vdd*9/12-0.001} 137.8n {vdd*9/12-0.0005} 142.4n {vdd*9/12-0.0005} 142.8n {vdd*9/12+0} 147.4n {vdd*9/12+0} 147.8n {vdd*9/12+0.0005} 152.4n {vdd*9/12+0.0005} 152.8n {vdd*9/12+0.001} 157.4n {vdd*9/12+0.001} 157.8n {vdd*9/12+0.0015} 162.4n {vdd*9/12+0.0015} 162.8n {vdd*9/12+0.002} 167.4n {vdd*9/12+0.002} 167.8n {vdd*9/12+0.0025} 172.4n {vdd*9/12+0.0025} 172.8n {vdd*9/12+0.003} 177.4n {vdd*9/12+0.003} 177.8n {vdd*9/12+0.0035} 182.4n {vdd*9/12+0.0035} 182.8n {vdd*9/12+0.004} 187.4n {vdd*9/12+0.004} 187.8n {vdd*9/12+0.0045} 192.4n {vdd*9/12+0.0045} 192.8n {vdd*9/12+0.005} 197.4n {vdd*9/12+0.005} 197.8n {vdd*9/12+0.007} 202.4n {vdd*9/12+0.007} 202.8n {vdd*9/12+0.01} 207.4n {vdd*9/12+0.01} 207.8n {vdd*9/12+0.014} 212.4n {vdd*9/12+0.014} 212.8n {vdd*9/12+0.04} 217.4n {vdd*9/12+0.04} 217.8n {vdd*9/12+0.04} 222.4n {vdd*9/12+0.04} 222.8n {vdd*9/12+0.04} 227.4n {vdd*9/12+0.04} 227.8n {vdd*9/12+0.028} 232.4n {vdd*9/12+0.028} 232.8n {vdd*9/12+0.02} 237.4n {vdd*9/12+0.02} 237.8n {vdd*9/12+0.014} 242.4n {vdd*9/12+0.014} 242.8n {vdd*9/12+0.01} 247.4n {vdd*9/12+0.01} 247.8n {vdd*9/12+0.007} 252.4n {vdd*9/12+0.007} 252.8n {vdd*9/12+0.005} 257.4n {vdd*9/12+0.005} 257.8n {vdd*9/12+0.0045} 262.4n {vdd*9/12+0.0045} 262.8n {vdd*9/12+0.004} 267.4n {vdd*9/12+0.004} 267.8n {vdd*9/12+0.0035} 272.4n {vdd*9/12+0.0035} 272.8n {vdd*9/12+0.003} 277.4n {vdd*9/12+0.003} 277.8n {vdd*9/12+0.0025} 282.4n {vdd*9/12+0.0025} 282.8n {vdd*9/12+0.002} 287.4n {vdd*9/12+0.002} 287.8n {vdd*9/12+0.0015} 292.4n {vdd*9/12+0.0015} 292.8n {vdd*9/12+0.001} 297.4n {vdd*9/12+0.001} 297.8n {vdd*9/12+0.0005} 302.4n {vdd*9/12+0.0005} 302.8n {vdd*9/12-0} 307.4n {vdd*9/12-0} 307.8n {vdd*9/12-0.0005} 312.4n {vdd*9/12-0.0005} 312.8n {vdd*9/12-0.001} 317.4n {vdd*9/12-0.001} 317.8n {vdd*9/12-0.0015} 322.4n {vdd*9/12-0.0015} 322.8n {vdd*9/12-0.002} 327.4n {vdd*9/12-0.002} 327.8n {vdd*9/12-0.0025} 332.4n {vdd*9/12-0.0025} 332.8n {vdd*9/12-0.003} 337.4n {vdd*9/12-0.003} 337.8n {vdd*9/12-0.0035} 342.4n {vdd*9/12-0.0035} 342.8n {vdd*9/12-0.004} 347.4n {vdd*9/12-0.004} 347.8n {vdd*9/12-0.0045} 352.4n {vdd*9/12-0.0045} 352.8n {vdd*9/12-0.005} 357.4n {vdd*9/12-0.005} 357.8n {vdd*9/12-0.007} 362.4n {vdd*9/12-0.007} 362.8n {vdd*9/12-0.01} 367.4n {vdd*9/12-0.01} 367.8n {vdd*9/12-0.014} 372.4n {vdd*9/12-0.014} 372.8n {vdd*9/12+0.05} 377.4n {vdd*9/12+0.05} 377.8n {vdd*9/12-0.05} 382.4n {vdd*9/12-0.05} 382.8n {vdd*9/12+0.05} 387.4n {vdd*9/12+0.05} 387.8n {vdd} 392.4n {vdd} 392.8n {vdd} 397.4n {vdd} 397.8n {vdd} 402.4n {vdd} 462.8n {vdd*10/12-0.028} 467.4n {vdd*10/12-0.028} 467.8n {vdd*10/12-0.028} 472.4n {vdd*10/12-0.028} 472.8n {vdd*10/12-0.02} 477.4n {vdd*10/12-0.02} 477.8n {vdd*10/12-0.014} 482.4n {vdd*10/12-0.014} 482.8n {vdd*10/12-0.008} 487.4n {vdd*10/12-0.008} 487.8n {vdd*10/12-0.004} 492.4n {vdd*10/12-0.004} 492.8n {vdd*10/12+0} 497.4n {vdd*10/12+0} 497.8n {vdd*10/12+0.002} 502.4n {vdd*10/12+0.002} 502.8n {vdd*10/12+0.004} 507.4n {vdd*10/12+0.004} 507.8n {vdd*10/12+0.006} 512.4n {vdd*10/12+0.006} 512.8n {vdd*10/12+0.008} 517.4n {vdd*10/12+0.008} 517.8n {vdd*10/12+0.01} 522.4n {vdd*10/12+0.01} 522.8n {vdd*10/12+0.012} 527.4n {vdd*10/12+0.012} 527.8n {vdd*10/12+0.014} 532.4n {vdd*10/12+0.014} 532.8n {vdd*10/12+0.016} 537.4n {vdd*10/12+0.016} 537.8n {vdd*10/12+0.018} 542.4n {vdd*10/12+0.018} 542.8n {vdd*10/12+0.02} 547.4n {vdd*10/12+0.02} 547.8n {vdd*10/12+0.022} 552.4n {vdd*10/12+0.022} 552.8n {vdd*10/12+0.024} 557.4n {vdd*10/12+0.024} 557.8n {vdd*10/12+0.026} 562.4n {vdd*10/12+0.026} 562.8n {vdd*10/12+0.028} 567.4n {vdd*10/12+0.028} 567.8n {vdd*10/12+0.03} 572.4n {vdd*10/12+0.03} 572.8n {vdd*10/12+0.036} 577.4n {vdd*10/12+0.036} 577.8n {vdd*10/12+0.028} 582.4n {vdd*10/12+0.028} 582.8n {vdd*10/12+0.028} 587.4n {vdd*10/12+0.028} 587.8n {vdd*10/12+0.028} 592.4n {vdd*10/12+0.028} 592.8n {vdd*10/12+0.02} 597.4n {vdd*10/12+0.02} 597.8n {vdd*10/12+0.014} 602.4n {vdd*10/12+0.014} 602.8n {vdd*10/12+0.008} 607.4n {vdd*10/12+0.008} 607.8n {vdd*10/12+0.004} 612.4n {vdd*10/12+0.004} 612.8n {vdd*10/12+0} 617.4n {vdd*10/12+0} 617.8n {vdd*10/12-0.002} 622.4n {vdd*10/12-0.002} 622.8n {vdd*10/12-0.004} 627.4n {vdd*10/12-0.004} 627.8n {vdd*10/12-0.006} 632.4n {vdd*10/12-0.006} 632.8n {vdd*10/12-0.008} 637.4n {vdd*10/12-0.008} 637.8n {vdd*10/12-0.01} 642.4n {vdd*10/12-0.01} 642.8n {vdd*10/12-0.012} 647.4n {vdd*10/12-0.012} 647.8n {vdd*10/12-0.014} 652.4n {vdd*10/12-0.014} 652.8n {vdd*10/12-0.016} 657.4n {vdd*10/12-0.016} 657.8n {vdd*10/12-0.018} 662.4n {vdd*10/12-0.018} 662.8n {vdd*10/12-0.02} 667.4n {vdd*10/12-0.02} 667.8n {vdd*10/12-0.022} 672.4n {vdd*10/12-0.022} 672.8n {vdd*10/12-0.024} 677.4n {vdd*10/12-0.024} 677.8n {vdd*10/12-0.026} 682.4n {vdd*10/12-0.026} 682.8n {vdd*10/12-0.028} 687.4n {vdd*10/12-0.028} 687.8n {vdd*10/12-0.03} 692.4n {vdd*10/12-0.03} 692.8n {vdd*10/12-0.036} 697.4n {vdd*10/12-0.036} 697.8n {vdd*10/12-0.036} 702.4n {vdd*10/12-0.036} 762.8n {vdd*8/12+0.028} 767.4n {vdd*8/12+0.028} 767.8n {vdd*8/12+0.028} 772.4n {vdd*8/12+0.028} 772.8n {vdd*8/12+0.02} 777.4n {vdd*8/12+0.02} 777.8n {vdd*8/12+0.014} 782.4n {vdd*8/12+0.014} 782.8n {vdd*8/12+0.008} 787.4n {vdd*8/12+0.008} 787.8n {vdd*8/12+0.004} 792.4n {vdd*8/12+0.004} 792.8n {vdd*8/12+0} 797.4n {vdd*8/12+0} 797.8n {vdd*8/12-0.002} 802.4n {vdd*8/12-0.002} 802.8n {vdd*8/12-0.004} 807.4n {vdd*8/12-0.004} 807.8n {vdd*8/12-0.006} 812.4n {vdd*8/12-0.006} 812.8n {vdd*8/12-0.008} 817.4n {vdd*8/12-0.008} 817.8n {vdd*8/12-0.01} 822.4n {vdd*8/12-0.01} 822.8n {vdd*8/12-0.012} 827.4n {vdd*8/12-0.012} 827.8n {vdd*8/12-0.014} 832.4n {vdd*8/12-0.014} 832.8n {vdd*8/12-0.016} 837.4n {vdd*8/12-0.016} 837.8n {vdd*8/12-0.018} 842.4n {vdd*8/12-0.018} 842.8n {vdd*8/12-0.02} 847.4n {vdd*8/12-0.02} 847.8n {vdd*8/12-0.022} 852.4n {vdd*8/12-0.022} 852.8n {vdd*8/12-0.024} 857.4n {vdd*8/12-0.024} 857.8n {vdd*8/12-0.026} 862.4n {vdd*8/12-0.026} 862.8n {vdd*8/12-0.028} 867.4n {vdd*8/12-0.028} 867.8n {vdd*8/12-0.03} 872.4n {vdd*8/12-0.03} 872.8n {vdd*8/12-0.036} 877.4n {vdd*8/12-0.036} 877.8n {vdd*8/12-0.028} 882.4n {vdd*8/12-0.028} 882.8n {vdd*8/12-0.028} 887.4n {vdd*8/12-0.028} 887.8n {vdd*8/12-0.028} 892.4n {vdd*8/12-0.028} 892.8n {vdd*8/12-0.02} 897.4n {vdd*8/12-0.02} 897.8n {vdd*8/12-0.014} 902.4n {vdd*8/12-0.014} 902.8n {vdd*8/12-0.008} 907.4n {vdd*8/12-0.008} 907.8n {vdd*8/12-0.004} 912.4n {vdd*8/12-0.004} 912.8n {vdd*8/12+0} 917.4n {vdd*8/12+0} 917.8n {vdd*8/12+0.002} 922.4n {vdd*8/12+0.002} 922.8n {vdd*8/12+0.004} 927.4n {vdd*8/12+0.004} 927.8n {vdd*8/12+0.006} 932.4n {vdd*8/12+0.006} 932.8n {vdd*8/12+0.008} 937.4n {vdd*8/12+0.008} 937.8n {vdd*8/12+0.01} 942.4n {vdd*8/12+0.01} 942.8n {vdd*8/12+0.012} 947.4n {vdd*8/12+0.012} 947.8n {vdd*8/12+0.014} 952.4n {vdd*8/12+0.014} 952.8n {vdd*8/12+0.016} 957.4n {vdd*8/12+0.016} 957.8n {vdd*8/12+0.018} 962.4n {vdd*8/12+0.018} 962.8n {vdd*8/12+0.02} 967.4n {vdd*8/12+0.02} 967.8n {vdd*8/12+0.022} 972.4n {vdd*8/12+0.022} 972.8n {vdd*8/12+0.024} 977.4n {vdd*8/12+0.024} 977.8n {vdd*8/12+0.026} 982.4n {vdd*8/12+0.026} 982.8n {vdd*8/12+0.028} 987.4n {vdd*8/12+0.028} 987.8n {vdd*8/12+0.03} 992.4n {vdd*8/12+0.03} 992.8n {vdd*8/12+0.036} 997.4n {vdd*8/12+0.036})
 
 XCTL clk re we rph wph pchb strobe latch widle vdd 0 esswin_control
-XLAD tm refsel ref vdd 0 esswin_ladder
+XLAD tm refsel ref refs vdd 0 esswin_ladder
 XSW level rbl clk vdd 0 tb_level_switch
 XBL rbl wl vdd 0 tb_bitline
-XCMP rbl ref pchb strobe tm preset pval q vdd 0 esswin_comparator
+XCMP rbl ref refs pchb strobe tm preset pval q vdd 0 esswin_comparator
 
 * the rest of the macro on the control's outputs and on REF, as in the sense bench
 CPCHB pchb 0 70f

@@ -17,8 +17,8 @@ XS_WE s_low we vdrv 0 tb_drive
 
 XCTL clk re we rph wph pchb strobe latch widle vddm 0 esswin_control
 XRDEC ra0 ra1 ra2 ra3 rph latch rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vddm 0 esswin_decoder
-XLAD tm refsel ref vddm 0 esswin_ladder
-XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl wblb rbl pchb strobe ref tm preset pval q vddm 0 esswin_column
+XLAD tm refsel ref refs vddm 0 esswin_ladder
+XCOL rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl wblb rbl pchb strobe ref refs tm preset pval q vddm 0 esswin_column
 
 * writes: every row 0 from 1.5 to 2.7 ns, then row 0 to 1 from 3 to 4.2 ns
 VS_WWL0 s_wwl0 0 pwl(0 0 1.45n 0 1.55n {vdd} 2.65n {vdd} 2.75n 0 2.95n 0 3.05n {vdd} 4.15n {vdd} 4.25n 0)

@@ -406,3 +406,21 @@ came from the control; each had its own cause.
   the run of commit 27e4ab1 had met the same test with 0.25 mV. The bench now
   holds each tap for 100 ns; settle at ss_cold is 35.1 ns (signoff sim, settle
   at ss_cold), within the 40 ns limit and under the sequencer's 60 ns wait.
+
+Drawn comparator simulated from its schematic
+---------------------------------------------
+
+The configuration gave a layout key to the column alone, so the hysteresis,
+window and settle benches, which instantiate the comparator directly, ran on
+its schematic. With the drawn comparator of commit edc589a given its own
+layout key and the benches' bitlines raised to its 31.8 fF sampled
+reference, both benches gave no figure at ss_cold (signoff sim, hysteresis
+and window at ss_cold). The window bench stopped at column 12, whose level
+stood 28.9 mV from REF instead of 50 mV: REF was 20.4 mV below VLO at the
+first lower read and 27.5 mV below it at worst after the preset. The
+hysteresis bench stopped in the sense sweep from 1, whose decisions did not
+run one way. The hold gates of the steering NORs swung from REF and carried
+13 to 15 fF of drawn wiring each, so every preset took its charge from REF
+through the sixteen comparators. Every drawn cell now has its layout key, the
+hold gates swing to REFS, a copy of the selected tap from its own string in
+the ladder, and the comparator is redrawn compact.

@@ -159,6 +159,13 @@ def kick(data, record):
         - (waves.value_at(time, sample, decided) - waves.value_at(time, sample, before))
 
 
+def kick_near(data, found, trips, names):
+    """Worst kick of the reads nearest the trip points of the named sweeps."""
+    kicks = [kick(data, min(found[name], key=lambda record: abs(record["level"] - trips[name])))
+             for name in names]
+    return max(kicks, key=abs)
+
+
 def full_read(records, sign):
     chosen = [record for record in records if not record["mode"][0] and sign * record["level"] >= FULL]
     if not chosen:
@@ -173,7 +180,6 @@ def measure_hysteresis(data):
 
     start = min(abs(chosen[0]["level"] - trips[name]) for name, chosen in found.items())
     up, down = trips["sense_from0"], trips["sense_from1"]
-    nearest = min(found["sense_from0"], key=lambda record: abs(record["level"] - up))
     near = [record for record in found["sense_from0"] if abs(record["level"] - up) <= NEAR[1]]
     near_down = [record for record in found["sense_from1"] if abs(record["level"] - down) <= NEAR[1]]
     split = max(decision_near(near, up), decision_near(near_down, down))
@@ -181,17 +187,19 @@ def measure_hysteresis(data):
 
     high = {"hysteresis_mv": (trips["high_from0"] - trips["high_from1"]) * 1e3,
             "trip_high_from0_mv": trips["high_from0"] * 1e3,
-            "trip_high_from1_mv": trips["high_from1"] * 1e3}
+            "trip_high_from1_mv": trips["high_from1"] * 1e3,
+            "kick_mv": kick_near(data, found, trips, ("high_from0", "high_from1")) * 1e3}
     low = {"hysteresis_mv": (trips["low_from0"] - trips["low_from1"]) * 1e3,
            "trip_low_from1_mv": trips["low_from1"] * 1e3,
-           "trip_low_from0_mv": trips["low_from0"] * 1e3}
+           "trip_low_from0_mv": trips["low_from0"] * 1e3,
+           "kick_mv": kick_near(data, found, trips, ("low_from1", "low_from0")) * 1e3}
     sense_figures = {"trip_sense_from0_mv": up * 1e3,
                      "trip_sense_from1_mv": down * 1e3,
                      "history_mv": (up - down) * 1e3,
                      "offset_mv": 0.5 * (up + down) * 1e3,
                      "decision_2mv_ns": split * 1e9,
                      "decision_ns": decision_time(data, sense) * 1e9,
-                     "kick_mv": kick(data, nearest) * 1e3,
+                     "kick_mv": kick_near(data, found, trips, ("sense_from0", "sense_from1")) * 1e3,
                      "ref_sample_read0_mv": full_read(records, -1) * 1e3,
                      "ref_sample_read1_mv": full_read(records, 1) * 1e3,
                      "start_distance_mv": start * 1e3}
@@ -199,7 +207,8 @@ def measure_hysteresis(data):
 
 
 def measure():
-    # hysteresis_mv is printed twice, at VHI then at VLO, and the row judges both
+    # hysteresis_mv is printed twice, at VHI then at VLO, and kick_mv three times, with
+    # the sense trip point last; their rows judge every one
     for figures in measure_hysteresis(waves.run_file("hysteresis.txt")):
         waves.report(figures)
     return {}

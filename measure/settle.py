@@ -1,4 +1,4 @@
-"""REF settling after REFSEL steps, from the settle bench."""
+"""REF settling after power-up, REFSEL steps and TM edges, from the settle bench."""
 
 import numpy as np
 
@@ -7,8 +7,10 @@ from measure import waves
 TOLERANCE = 1e-3
 STILL = 0.25e-3
 TAPS = {"fall": 8 / 12, "rise": 10 / 12}
+SENSE_TAP = 9 / 12
 CURRENT_CYCLES = 10
 LEAD = 0.2e-9
+IDLE_STEP = 5e-9
 
 
 def samples(time, pchb, ref, start, stop):
@@ -47,19 +49,43 @@ def settling(edge, at, ref):
     return at[last] + share * (at[last + 1] - at[last]) - edge, final
 
 
+def idle_wait(time, ref, supply, edge, stop):
+    """Settling time of REF from edge, sampled every IDLE_STEP while no read samples it,
+    and its final value less the sense tap."""
+    at = np.arange(edge + IDLE_STEP, stop - IDLE_STEP / 2, IDLE_STEP)
+    if at.size < 8:
+        raise waves.MeasureError(f"only {at.size} idle samples between {edge:g} and {stop:g}")
+    duration, final = settling(edge, at, np.interp(at, time, ref))
+    tap = SENSE_TAP * float(np.mean(np.interp(at[-4:], time, supply)))
+    return duration, final - tap
+
+
 def measure_waves(data):
     time = waves.signal(data, "time")
     ref = waves.signal(data, "v(ref)")
     refsel = waves.signal(data, "v(refsel)")
+    tm = waves.signal(data, "v(tm)")
     pchb = waves.signal(data, "v(pchb)")
     supply = waves.signal(data, "v(vddl)")
     current = -waves.signal(data, "i(vddl)")
 
     vdd = float(np.max(supply))
     powered = waves.crossing(time, supply, 0.9 * vdd, "rise")
-    fall = waves.crossing(time, refsel, vdd / 2, "fall", after=powered)
+    test = waves.crossing(time, tm, vdd / 2, "rise", after=powered)
+    fall = waves.crossing(time, refsel, vdd / 2, "fall", after=test)
     rise = waves.crossing(time, refsel, vdd / 2, "rise", after=fall)
-    ends = {"fall": (fall, rise), "rise": (rise, time[-1])}
+    from_high = waves.crossing(time, tm, vdd / 2, "fall", after=rise)
+    again = waves.crossing(time, tm, vdd / 2, "rise", after=from_high)
+    from_low = waves.crossing(time, tm, vdd / 2, "fall", after=again)
+    ends = {"fall": (fall, rise), "rise": (rise, from_high)}
+
+    waits = {}
+    for name, (edge, stop) in {"powerup_wait_ns": (powered, test),
+                               "tm_fall_vhi_wait_ns": (from_high, again),
+                               "tm_fall_vlo_wait_ns": (from_low, time[-1])}.items():
+        duration, error = idle_wait(time, ref, supply, edge, stop)
+        waits[name] = duration * 1e9
+        waits[name.replace("wait_ns", "error_mv")] = error * 1e3
 
     times, errors = [], []
     for step, (edge, stop) in ends.items():
@@ -69,7 +95,7 @@ def measure_waves(data):
         times.append(duration)
         errors.append(final - tap)
 
-    at, _ = samples(time, pchb, ref, rise, time[-1])
+    at, _ = samples(time, pchb, ref, rise, from_high)
     start, stop = at[-1 - CURRENT_CYCLES], at[-1]
     average = waves.integral(time, current, start, stop) / (stop - start)
 
@@ -77,6 +103,7 @@ def measure_waves(data):
         "settle_ns": max(times) * 1e9,
         "current_ua": average * 1e6,
         "ref_error_mv": max(errors, key=abs) * 1e3,
+        **waits,
     }
 
 

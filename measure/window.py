@@ -95,8 +95,28 @@ def measure_window(data):
             "ref_sample_error_mv": sample_error * 1e3}
 
 
+def ref_errors(data):
+    """REF less its tap before each strobe, in the order of the reads."""
+    time = waves.signal(data, "time")
+    ref = waves.signal(data, "v(ref)")
+    refsel = waves.signal(data, "v(refsel)")
+    supply = float(waves.signal(data, "v(vdd)")[-1])
+    errors = []
+    for at in waves.crossings(time, waves.signal(data, "v(strobe)"), 0.5 * supply, "rise"):
+        tap = TAPS[0] if waves.value_at(time, refsel, at) > 0.5 * supply else TAPS[1]
+        errors.append(waves.value_at(time, ref, at - LEAD) - tap * supply)
+    if not errors:
+        raise waves.MeasureError("no strobe")
+    return errors
+
+
 def measure():
-    return measure_window(waves.run_file("window.txt"))
+    data = waves.run_file("window.txt")
+    figures = measure_window(data)
+    # ref_tap_mv is printed once a read, and its row judges every one
+    for error in ref_errors(data):
+        waves.report({"ref_tap_mv": error * 1e3})
+    return figures
 
 
 if __name__ == "__main__":

@@ -84,7 +84,7 @@ def synthetic(reads, kick_cm=0.15, kick_diff=0.002, q_delay=300e-12):
         inside = (time >= edge - PERIOD / 2) & (time < down)
         strobe += ramp(time, up, 0.0, VDD) * (time < down)
         droop = ramp(time, up, 0.0, 1.0, width=100e-12) * (time < down)
-        rbl[inside] = REF + read["level"] - (kick_cm - kick_diff) * droop[inside]
+        rbl[inside] = REF + read["level"] - (kick_cm - read.get("kick", kick_diff)) * droop[inside]
         ref_sample[inside] = REF + read["sample"] - kick_cm * droop[inside]
         falling = x1 if read["bit"] else x2
         falling -= ramp(time, up + read["delay"], 0.0, VDD) * (time < down)
@@ -150,6 +150,30 @@ def test_kick_near_the_trip_point():
     assert sense["kick_mv"] == pytest.approx(4.0, abs=0.2)
     _, _, sense = hysteresis.measure_hysteresis(synthetic(standard(), kick_diff=-0.003))
     assert sense["kick_mv"] == pytest.approx(-3.0, abs=0.2)
+
+
+def with_kicks(reads, kicks):
+    """The reads of each sweep with that sweep's differential kick."""
+    return [dict(read, kick=kicks[read["mode"]]) for read in reads]
+
+
+def test_kick_at_each_reference():
+    kicks = {HIGH0: 0.004, HIGH1: 0.001, LOW1: -0.003, LOW0: 0.0005, SENSE0: 0.001, SENSE1: 0.0}
+    high, low, sense = hysteresis.measure_hysteresis(synthetic(with_kicks(standard(), kicks)))
+    assert high["kick_mv"] == pytest.approx(4.0, abs=0.2)
+    assert low["kick_mv"] == pytest.approx(-3.0, abs=0.2)
+    assert sense["kick_mv"] == pytest.approx(1.0, abs=0.2)
+
+
+def test_kick_takes_the_worse_sweep_of_a_reference():
+    kicks = {HIGH0: 0.001, HIGH1: -0.0045, LOW1: 0.002, LOW0: 0.0035, SENSE0: 0.0, SENSE1: 0.0}
+    high, low, _ = hysteresis.measure_hysteresis(synthetic(with_kicks(standard(), kicks)))
+    assert high["kick_mv"] == pytest.approx(-4.5, abs=0.2)
+    assert low["kick_mv"] == pytest.approx(3.5, abs=0.2)
+    kicks.update({HIGH0: -0.0045, HIGH1: 0.001, LOW1: 0.0035, LOW0: 0.002})
+    high, low, _ = hysteresis.measure_hysteresis(synthetic(with_kicks(standard(), kicks)))
+    assert high["kick_mv"] == pytest.approx(-4.5, abs=0.2)
+    assert low["kick_mv"] == pytest.approx(3.5, abs=0.2)
 
 
 def test_sampled_reference_in_full_reads():

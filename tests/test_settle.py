@@ -11,10 +11,16 @@ from measure import settle, waves
 
 VDD = 1.2
 VHI = VDD * 10 / 12
+VSENSE = VDD * 9 / 12
 VLO = VDD * 8 / 12
-FALL = 60.35e-9
-RISE = 140.35e-9
-STOP = 220e-9
+TEST = 200.35e-9
+CLOCK = 220e-9
+FALL = 240.35e-9
+RISE = 340.35e-9
+FROM_HIGH = 420.35e-9
+AGAIN = 620.35e-9
+FROM_LOW = 720.35e-9
+STOP = 920e-9
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -24,32 +30,44 @@ def edge(time, at, low, high):
     return low + (high - low) * np.clip((time - at) / 100e-12, 0.0, 1.0)
 
 
+def approach(ref, time, at, target, tau):
+    """REF from its value at at towards target with time constant tau."""
+    after = time >= at
+    start = ref[np.argmax(after)]
+    ref[after] = target + (start - target) * np.exp(-(time[after] - at) / tau)
+
+
 def synthetic(tau_fall=6e-9, tau_rise=4e-9, offset_lo=0.0, offset_hi=0.0, kick=0.03,
-              feedthrough=0.005, current_ua=62.5, stop=STOP):
+              feedthrough=0.005, current_ua=62.5, stop=STOP, tau_power=15e-9,
+              tau_from_high=12e-9, tau_from_low=14e-9, offset_sense=0.0):
     time = np.arange(0.0, stop, 10e-12)
     phase = np.mod(time, 5e-9)
-    pchb = np.where(phase < 2.5e-9, VDD, 0.0)
+    clocked = (time >= CLOCK) & (time < CLOCK + 40 * 5e-9)
+    pchb = np.where(clocked & (phase < 2.5e-9), VDD, 0.0)
     pchb = np.minimum(pchb, VDD * np.clip(phase / 100e-12, 0.0, 1.0))
-    refsel = edge(time, FALL, VDD, 0.0) + edge(time, RISE, 0.0, VDD)
+    refsel = VDD - edge(time, FALL, 0.0, VDD) + edge(time, RISE, 0.0, VDD) - edge(time, FROM_HIGH, 0.0, VDD)
+    tm = (edge(time, TEST, 0.0, VDD) - edge(time, FROM_HIGH, 0.0, VDD)
+          + edge(time, AGAIN, 0.0, VDD) - edge(time, FROM_LOW, 0.0, VDD))
 
-    hi, lo = VHI + offset_hi, VLO + offset_lo
-    ref = np.full_like(time, hi)
-    after_fall = time >= FALL
-    ref[after_fall] = lo + (hi - lo) * np.exp(-(time[after_fall] - FALL) / tau_fall)
-    start = lo + (hi - lo) * math.exp(-(RISE - FALL) / tau_fall)
-    after_rise = time >= RISE
-    ref[after_rise] = hi + (start - hi) * np.exp(-(time[after_rise] - RISE) / tau_rise)
+    hi, lo, sense = VHI + offset_hi, VLO + offset_lo, VSENSE + offset_sense
+    ref = sense * (1.0 - np.exp(-time / tau_power))
+    approach(ref, time, TEST, hi, 2e-9)
+    approach(ref, time, FALL, lo, tau_fall)
+    approach(ref, time, RISE, hi, tau_rise)
+    approach(ref, time, FROM_HIGH, sense, tau_from_high)
+    approach(ref, time, AGAIN, lo, 2e-9)
+    approach(ref, time, FROM_LOW, sense, tau_from_low)
 
     # the comparators' kick, present from the strobe until just after the precharge starts
-    ref += kick * ((phase > 1.25e-9) & (phase < 3e-9))
-    ref += feedthrough * (phase < 0.3e-9)
+    ref += clocked * kick * ((phase > 1.25e-9) & (phase < 3e-9))
+    ref += clocked * feedthrough * (phase < 0.3e-9)
 
-    return {"time": time, "v(ref)": ref, "v(refsel)": refsel, "v(pchb)": pchb,
+    return {"time": time, "v(ref)": ref, "v(refsel)": refsel, "v(tm)": tm, "v(pchb)": pchb,
             "v(vddl)": edge(time, 0.0, 0.0, VDD), "i(vddl)": np.full_like(time, -current_ua * 1e-6)}
 
 
-def expected_ns(tau):
-    return tau * math.log((VHI - VLO) / settle.TOLERANCE) * 1e9
+def expected_ns(tau, step=VHI - VLO):
+    return tau * math.log(step / settle.TOLERANCE) * 1e9
 
 
 def test_slower_step_is_reported():
@@ -98,6 +116,37 @@ def test_reference_still_moving_fails():
 def test_run_without_the_second_step_fails():
     with pytest.raises(waves.MeasureError):
         settle.measure_waves(synthetic(stop=RISE - 10e-9))
+
+
+def test_power_up_wait():
+    figures = settle.measure_waves(synthetic(tau_power=12e-9))
+    assert figures["powerup_wait_ns"] == pytest.approx(expected_ns(12e-9, VSENSE), abs=3.0)
+    slow = settle.measure_waves(synthetic(tau_power=24e-9))["powerup_wait_ns"]
+    assert slow / figures["powerup_wait_ns"] == pytest.approx(2.0, rel=0.1)
+
+
+def test_waits_after_test_mode_are_told_apart():
+    figures = settle.measure_waves(synthetic(tau_from_high=10e-9, tau_from_low=20e-9))
+    assert figures["tm_fall_vhi_wait_ns"] == pytest.approx(expected_ns(10e-9, VHI - VSENSE), abs=3.0)
+    assert figures["tm_fall_vlo_wait_ns"] == pytest.approx(expected_ns(20e-9, VSENSE - VLO), abs=3.0)
+    swapped = settle.measure_waves(synthetic(tau_from_high=20e-9, tau_from_low=10e-9))
+    assert swapped["tm_fall_vhi_wait_ns"] == pytest.approx(figures["tm_fall_vlo_wait_ns"], abs=3.0)
+
+
+def test_sense_tap_error_keeps_its_sign():
+    figures = settle.measure_waves(synthetic(offset_sense=-4e-3))
+    assert figures["powerup_error_mv"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["tm_fall_vlo_error_mv"] == pytest.approx(-4.0, abs=0.05)
+
+
+def test_sense_mode_still_moving_fails():
+    with pytest.raises(waves.MeasureError):
+        settle.measure_waves(synthetic(tau_from_low=80e-9))
+
+
+def test_run_without_the_last_test_visit_fails():
+    with pytest.raises(waves.MeasureError):
+        settle.measure_waves(synthetic(stop=AGAIN + 50e-9))
 
 
 def test_missing_vector_fails():

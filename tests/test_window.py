@@ -69,6 +69,31 @@ def synthetic(decide=healthy, kick=None, levels=LEVELS, rotations=4, sample=None
     return data
 
 
+def test_ref_less_its_tap_at_each_read():
+    errors = window.ref_errors(synthetic(ref_shift=-0.002))
+    assert len(errors) == 8
+    assert errors == pytest.approx([-0.002] * 8, abs=1e-6)
+
+
+def test_ref_error_follows_the_selected_tap():
+    data = synthetic()
+    lower = data["v(refsel)"] < VDD / 2
+    data["v(ref)"][lower] += 0.004
+    errors = window.ref_errors(data)
+    assert errors[:4] == pytest.approx([0.0] * 4, abs=1e-6)
+    assert errors[4:] == pytest.approx([0.004] * 4, abs=1e-6)
+    data["v(refsel)"] = VDD - data["v(refsel)"]
+    swapped = window.ref_errors(data)
+    assert swapped[0] == pytest.approx(VHI - VLO, abs=1e-6)
+
+
+def test_ref_errors_without_a_strobe_fail():
+    data = synthetic()
+    data["v(strobe)"][:] = 0.0
+    with pytest.raises(waves.MeasureError):
+        window.ref_errors(data)
+
+
 def test_healthy_run_counts_64_and_the_nominal_margin():
     figures = window.measure_window(synthetic())
     assert figures["correct"] == 64
