@@ -4,7 +4,7 @@ esswin sense bench: bitline levels at strobe against the comparator's own trip p
 .include $ROOT/benches/sense_vectors.sp
 
 * supplies from a ramp, and the cells written through their write port long
-* before the first edge at 80 ns, which waits for the ladder: a failed operating
+* before the first edge at 260 ns, which waits for the ladder: a failed operating
 * point silently becomes a transient one, and an idle start is cheap to simulate
 VDDM vddm 0 pwl(0 0 1n {vdd})
 VDRV vdrv 0 pwl(0 0 1n {vdd})
@@ -147,7 +147,7 @@ let level_at = sense
 let index = 0
 let correction = 0
 let near = 0
-tran 20p 84n 0 100p uic
+tran 20p 264n 0 100p uic
 meas tran clock_at when v(clk)=$&const.half rise=1
 meas tran strobe_at when v(strobe)=$&const.half rise=1
 let const.release_at = strobe_at - clock_at - 0.15e-9
@@ -170,7 +170,7 @@ wrdata sense_coarse.txt v(clk) v(vddm) v(rbl) v(strobe) v(q) v(ref) v(level) v(t
 let const.estimate = const.first_level - 0.008
 let const.index = 0
 while const.index < 12
-  let at = 1e-9 * (80 + 5 * (const.index + 2) + 4.5)
+  let at = 1e-9 * (260 + 5 * (const.index + 2) + 4.5)
   meas tran bit find v(q) at=$&at
   let const.level_at = const.first_level
   if const.index > 0
@@ -191,7 +191,7 @@ while const.index < 12
     let const.level_at = const.base_level + 0.016 * (const.index - 1)
   end
   if abs(const.level_at - const.estimate) < 0.024
-    let edge = 1e-9 * (80 + 5 * (const.index + 2))
+    let edge = 1e-9 * (260 + 5 * (const.index + 2))
     meas tran probe_strobe when v(strobe)=$&const.half rise=1 td=$&edge
     let before = probe_strobe - 0.1e-9
     meas tran probe_rbl find v(rbl) at=$&before

@@ -9,7 +9,7 @@ row is read in order, and every Q bit toggles from one cycle to the next.
 ROWS = 16
 BITS = 16
 PERIOD_NS = 5.0
-FIRST_EDGE_NS = 5.0
+FIRST_EDGE_NS = 180.0
 WINDOW_NS = 0.3
 
 
@@ -80,7 +80,7 @@ def access_stop_ns():
     return edge_ns(len(access_cycles())) + 1.0
 
 
-SENSE_FIRST_EDGE_NS = 80.0
+SENSE_FIRST_EDGE_NS = 260.0
 SENSE_ONE_CYCLE = 0
 SENSE_ZERO_CYCLE = 1
 SENSE_PROBE_CYCLES = list(range(2, 14))
