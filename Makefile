@@ -20,13 +20,15 @@ window:
 crossings: layout
 	$(PYTHON) benches/crossings.py
 
-# magic exits 0 even when the script stops, so the column's GDS is checked for
+# magic exits 0 even when the script stops, so every cell's GDS is checked for
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/esswin_column.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s build/layout/esswin_column.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@for cell in bitcell precharge comparator column; do \
+		test -s build/layout/esswin_$$cell.gds || { tail -20 build/layout/magic.log; exit 1; }; \
+	done
 
 column: layout
 	signoff run signoff/column.toml -j 3

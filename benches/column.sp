@@ -36,10 +36,11 @@ XPVAL low pval vdd 0 tb_drive
 XREFSEL low refsel vdd 0 tb_drive
 XIDLE low idle vdd 0 tb_drive
 
+* REFS on REF until the ladder has a steering output
 XLAD tm refsel ref vdd 0 esswin_ladder
 XCOL rwl0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle rwl15
 + wwl0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle wwl15
-+ wbl wblb rbl pchb strobe ref tm preset pval q vdd 0 esswin_column
++ wbl wblb rbl pchb strobe ref ref tm preset pval q vdd 0 esswin_column
 CQ q 0 15f
 
 .tran 10p 60n
