@@ -17,19 +17,17 @@ XWBLB high wblb vdd 0 tb_drive
 XPRESET high preset vdd 0 tb_drive
 XIDLE low idle vdd 0 tb_drive
 
-* REFS on REF until the ladder has a steering output; its junctions load the
-* reference alike in both runs, so they drop out of c_sample
 XCOL idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ wbl wblb rbl pchb idle ref ref idle preset idle q vdd 0 esswin_column
-XLAD idle idle ref vdd 0 esswin_ladder
++ wbl wblb rbl pchb idle ref refs idle preset idle q vdd 0 esswin_column
+XLAD idle idle ref refs vdd 0 esswin_ladder
 CQ q 0 15f
 
 * the comparator's own RBL input: a lone comparator on a lone precharge, less
 * that precharge alone
 XPRE2 rbl2 pchb vdd 0 esswin_precharge
-XCMP2 rbl2 ref2 ref2 pchb idle idle preset idle q2 vdd 0 esswin_comparator
-XLAD2 idle idle ref2 vdd 0 esswin_ladder
+XCMP2 rbl2 ref2 refs2 pchb idle idle preset idle q2 vdd 0 esswin_comparator
+XLAD2 idle idle ref2 refs2 vdd 0 esswin_ladder
 CQ2 q2 0 15f
 XPRE3 rbl3 pchb vdd 0 esswin_precharge
 

@@ -32,6 +32,8 @@ proc start_cell {cell} {
     drc off
     snap internal
     file mkdir build/layout
+    global current_cell
+    set current_cell $cell
     cellname create $cell
     load $cell
 }
@@ -39,4 +41,25 @@ proc start_cell {cell} {
 proc save_cell {cell} {
     load $cell
     gds write build/layout/$cell.gds
+}
+
+# one generator device centred on x = gx with its channel centred on y = cy;
+# the offsets come from a probe, once a size
+proc fet {name type w l nf gx cy args} {
+    global fet_offset current_cell
+    set key "$type $w $l $nf $args"
+    if {![info exists fet_offset($key)]} {
+        device probe $type $w $l $nf 0 0 {*}$args
+        load [instance list celldef probe]
+        select top cell
+        lassign [box values] llx lly
+        findlabel [expr {$nf > 1 ? "D0" : "D"}]
+        set dy [lindex [box values] 1]
+        load $current_cell
+        select cell probe
+        delete
+        set fet_offset($key) [list $llx [expr {$lly - $dy}]]
+    }
+    lassign $fet_offset($key) dx dy
+    device $name $type $w $l $nf [expr {$gx + $dx}] [expr {$cy + $dy}] {*}$args
 }

@@ -3,15 +3,19 @@ source layout/esswin_comparator.tcl
 source layout/esswin_precharge.tcl
 source layout/esswin_bitcell.tcl
 
-# a cell's top edge is where its VDD line ends
+# a cell's top edge is where its column lines end; a via pad on one of them
+# may stand over the edge, so the lowest end counts
 proc top_of {cell} {
     load $cell
+    set tops {}
+    foreach x {1.60 2.45 5.55} {
+        select clear
+        box [um [expr {$x - 0.05}]] [um -1000] [um [expr {$x + 0.05}]] [um 1000]
+        select area metal2,via1,via2
+        lappend tops [lindex [select bbox] 3]
+    }
     select clear
-    box [um 5.5] [um -1000] [um 5.6] [um 1000]
-    select area metal2
-    set top [lindex [select bbox] 3]
-    select clear
-    return $top
+    return [tcl::mathfunc::min {*}$tops]
 }
 
 # the rectangle of a port's label in a leaf cell
@@ -19,7 +23,9 @@ proc label_of {cell name} {
     load $cell
     box 0 0 0 0
     findlabel $name
-    return [box values]
+    set found [box values]
+    if {$found eq {0 0 0 0}} {error "$cell has no label $name"}
+    return $found
 }
 
 set comparator_top [top_of esswin_comparator]
@@ -41,13 +47,14 @@ for {set row 0} {$row < 16} {incr row} {
 }
 set top [expr {$precharge_top + 16 * $bitcell_height}]
 
-# precharge PCHB down to the comparator's, on Metal4 beside the VDD line
+# precharge PCHB down to the comparator's, on Metal4 clear of the comparator's
+# own Metal4
 lassign [label_of esswin_comparator PCHB] - low - high
 set comparator_pchb [expr {($low + $high) / 2.0}]
 lassign [label_of esswin_precharge PCHB] - low - high
 set precharge_pchb [expr {$comparator_top + ($low + $high) / 2.0}]
 load esswin_column
-set pchb_x 5.0
+set pchb_x 2.1
 rect metal4 [expr {$pchb_x - 0.1}] [expr {$comparator_pchb - 0.15}] [expr {$pchb_x + 0.1}] [expr {$precharge_pchb + 0.15}]
 via via3 $pchb_x $comparator_pchb
 via via3 $pchb_x $precharge_pchb

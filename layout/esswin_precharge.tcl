@@ -1,6 +1,6 @@
 source layout/common.tcl
 
-set height 2.235
+set height 2.315
 
 start_cell esswin_precharge
 

@@ -5,21 +5,20 @@ xpchinv pch PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpchinvp pch PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xsamplen REF pch ref_sample VSS sg13_lv_nmos w=0.3u l=0.13u
 xsamplep REF PCHB ref_sample VDD sg13_lv_pmos w=0.3u l=0.13u
-* sampling capacitor, matched to the 31.5 fF on RBL outside this cell in the
-* extracted column (cells, precharge, keeper, wire) so that the kick is common
-* mode. the kick before the decision moves the trip point by about 10 mV per fF
-* of mismatch. a gate alone rose 2 fF from ss_cold to ff_hot against a flat
-* bitline; junction and gate together track it over corners and from VLO to VHI.
-* the gate's l is the trim (0.05u is 0.6 fF), set on the extracted column
-xcjunction1 ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xcjunction2 ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=1u l=1.0u
+* sampling capacitor, matched to the 10.1 fF on RBL outside this cell in a column
+* of drawn cells (read access junctions, precharge, keeper, wire) so that the kick
+* is common mode. the kick before the decision moves the trip point by about
+* 10 mV per fF of mismatch. a gate alone rose 2 fF from ss_cold to ff_hot against
+* a flat bitline; junction and gate together track it over corners and from VLO
+* to VHI. the gate's l is the trim, set on the column bench
+xcjunction ref_sample VSS ref_sample VSS sg13_lv_nmos w=2u l=0.13u ng=2
+xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=1u l=0.3u
 
 * strongarm latch
 xtail common STROBE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * holds the tail node at VDD before the strobe; left floating it follows RBL
-* and drags the sampled reference through the gate of xin2. wide, because a
-* bitline falling fast just before the strobe still pulls the node through xin1
+* and drags the sampled reference through the gate of xin2. it must hold while
+* a bitline falling fast just before the strobe pulls the node through xin1
 xresetc common STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xin1 d1 RBL common VSS sg13_lv_nmos w=8u l=0.3u ng=4 $ 2.4 um2 each, 3.6 mV for the pair
 xin2 d2 ref_sample common VSS sg13_lv_nmos w=8u l=0.3u ng=4
