@@ -3,11 +3,11 @@ esswin hysteresis bench: trip points from both presets in sense mode and at each
 
 VDD vdd 0 pwl(0 0 1n {vdd})
 
-* the column's read bitline: 16 read ports, the precharge and keeper held off and
-* the keeper's sense inverter, about 10.5 fF with the level switch. that is near
-* the comparator's 10.2 fF of sampled reference and the 10.1 fF that a column of
-* drawn cells puts on RBL, so the kick is common mode as in the column. port 0 is
-* a cell holding 0, whose wordline the bench raises for a read of 0
+* the column's read bitline: 16 read ports, the precharge and keeper held off, the
+* keeper's sense inverter and wire, 21.0 fF in all with the level switch, as the
+* drawn column puts outside the comparator at tt, so the kick is common mode as
+* in the column. port 0 is a cell holding 0, whose wordline the bench raises for
+* a read of 0
 .subckt tb_bitline rbl wl vdd vss
 xport0 rbl wl cell0 vss sg13_lv_nmos w=0.5u l=0.13u
 xcell0 cell0 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -30,6 +30,7 @@ xprecharge rbl vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xkeeper rbl vdd vdd vdd sg13_lv_pmos w=0.15u l=0.6u
 xsensep vdd rbl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsensen vss rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
+cwire rbl vss 10.6f
 cwbl rbl vdd 0.5f
 cwblb rbl vdd 0.5f
 .ends

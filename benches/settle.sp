@@ -37,7 +37,7 @@ xn level pch rbl vss sg13_lv_nmos w=0.5u l=0.13u
 xp level pchb rbl vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 
-* column loads: bitline 10 fF as in a column of drawn cells, q 15 fF
+* column loads: bitline 21 fF as in the drawn column, q 15 fF
 XH0 level rbl0 pch pchb vdrv 0 bitline_hold
 XH1 level rbl1 pch pchb vdrv 0 bitline_hold
 XH2 level rbl2 pch pchb vdrv 0 bitline_hold
@@ -54,22 +54,22 @@ XH12 level rbl12 pch pchb vdrv 0 bitline_hold
 XH13 level rbl13 pch pchb vdrv 0 bitline_hold
 XH14 level rbl14 pch pchb vdrv 0 bitline_hold
 XH15 level rbl15 pch pchb vdrv 0 bitline_hold
-CRBL0 rbl0 0 10f
-CRBL1 rbl1 0 10f
-CRBL2 rbl2 0 10f
-CRBL3 rbl3 0 10f
-CRBL4 rbl4 0 10f
-CRBL5 rbl5 0 10f
-CRBL6 rbl6 0 10f
-CRBL7 rbl7 0 10f
-CRBL8 rbl8 0 10f
-CRBL9 rbl9 0 10f
-CRBL10 rbl10 0 10f
-CRBL11 rbl11 0 10f
-CRBL12 rbl12 0 10f
-CRBL13 rbl13 0 10f
-CRBL14 rbl14 0 10f
-CRBL15 rbl15 0 10f
+CRBL0 rbl0 0 21f
+CRBL1 rbl1 0 21f
+CRBL2 rbl2 0 21f
+CRBL3 rbl3 0 21f
+CRBL4 rbl4 0 21f
+CRBL5 rbl5 0 21f
+CRBL6 rbl6 0 21f
+CRBL7 rbl7 0 21f
+CRBL8 rbl8 0 21f
+CRBL9 rbl9 0 21f
+CRBL10 rbl10 0 21f
+CRBL11 rbl11 0 21f
+CRBL12 rbl12 0 21f
+CRBL13 rbl13 0 21f
+CRBL14 rbl14 0 21f
+CRBL15 rbl15 0 21f
 CQ0 q0 0 15f
 CQ1 q1 0 15f
 CQ2 q2 0 15f

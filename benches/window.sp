@@ -47,76 +47,76 @@ VLEVEL1 level1 0 pwl(0 0 1.0n {vdd*10/12-0.05} 81.0n {vdd*10/12-0.05} 81.1n {vdd
 VLEVEL2 level2 0 pwl(0 0 1.0n {vdd*8/12+0.05} 81.0n {vdd*8/12+0.05} 81.1n {vdd*8/12-0.05} 121.0n {vdd*8/12-0.05} 121.1n {vdd*10/12+0.05} 161.0n {vdd*10/12+0.05} 161.1n {vdd*10/12-0.05} 201.0n {vdd*10/12-0.05} 201.1n {vdd*8/12+0.05} 301.0n {vdd*8/12+0.05} 301.1n {vdd*8/12-0.05} 341.0n {vdd*8/12-0.05} 341.1n {vdd*10/12+0.05} 381.0n {vdd*10/12+0.05} 381.1n {vdd*10/12-0.05} 421.0n {vdd*10/12-0.05})
 VLEVEL3 level3 0 pwl(0 0 1.0n {vdd*8/12-0.05} 81.0n {vdd*8/12-0.05} 81.1n {vdd*10/12+0.05} 121.0n {vdd*10/12+0.05} 121.1n {vdd*10/12-0.05} 161.0n {vdd*10/12-0.05} 161.1n {vdd*8/12+0.05} 201.0n {vdd*8/12+0.05} 201.1n {vdd*8/12-0.05} 301.0n {vdd*8/12-0.05} 301.1n {vdd*10/12+0.05} 341.0n {vdd*10/12+0.05} 341.1n {vdd*10/12-0.05} 381.0n {vdd*10/12-0.05} 381.1n {vdd*8/12+0.05} 421.0n {vdd*8/12+0.05})
 
-* each column's bitline load is one capacitor: the comparator's 10.2 fF sampled
-* reference less the switch's 0.85 fF, so the kick is common mode as in a column
-* of drawn cells, where 10.1 fF of bitline meets the sampled reference.
+* each column's bitline load is one capacitor: the 21.0 fF that the drawn column
+* puts on RBL outside the comparator at tt, less the level switch's 0.85 fF, so
+* the kick is common mode as in the column.
 * the column's own load moves under 0.3 fF over corners and from VLO to VHI.
 * the hysteresis bench keeps the devices; here their 320 transistors would make
 * the run half again as long
 XCTL clk re we rph wph pchb strobe latch widle vdd 0 esswin_control
 XLAD tm refsel ref refs vdd 0 esswin_ladder
 XSW0 level0 rbl0 clk clkb vdd 0 tb_level_switch
-CBL0 rbl0 0 9.3f
+CBL0 rbl0 0 20.1f
 XC0 rbl0 ref refs pchb strobe tm preset pval q0 vdd 0 esswin_comparator
 CQ0 q0 0 15f
 XSW1 level0 rbl1 clk clkb vdd 0 tb_level_switch
-CBL1 rbl1 0 9.3f
+CBL1 rbl1 0 20.1f
 XC1 rbl1 ref refs pchb strobe tm preset pval q1 vdd 0 esswin_comparator
 CQ1 q1 0 15f
 XSW2 level0 rbl2 clk clkb vdd 0 tb_level_switch
-CBL2 rbl2 0 9.3f
+CBL2 rbl2 0 20.1f
 XC2 rbl2 ref refs pchb strobe tm preset pval q2 vdd 0 esswin_comparator
 CQ2 q2 0 15f
 XSW3 level0 rbl3 clk clkb vdd 0 tb_level_switch
-CBL3 rbl3 0 9.3f
+CBL3 rbl3 0 20.1f
 XC3 rbl3 ref refs pchb strobe tm preset pval q3 vdd 0 esswin_comparator
 CQ3 q3 0 15f
 XSW4 level1 rbl4 clk clkb vdd 0 tb_level_switch
-CBL4 rbl4 0 9.3f
+CBL4 rbl4 0 20.1f
 XC4 rbl4 ref refs pchb strobe tm preset pval q4 vdd 0 esswin_comparator
 CQ4 q4 0 15f
 XSW5 level1 rbl5 clk clkb vdd 0 tb_level_switch
-CBL5 rbl5 0 9.3f
+CBL5 rbl5 0 20.1f
 XC5 rbl5 ref refs pchb strobe tm preset pval q5 vdd 0 esswin_comparator
 CQ5 q5 0 15f
 XSW6 level1 rbl6 clk clkb vdd 0 tb_level_switch
-CBL6 rbl6 0 9.3f
+CBL6 rbl6 0 20.1f
 XC6 rbl6 ref refs pchb strobe tm preset pval q6 vdd 0 esswin_comparator
 CQ6 q6 0 15f
 XSW7 level1 rbl7 clk clkb vdd 0 tb_level_switch
-CBL7 rbl7 0 9.3f
+CBL7 rbl7 0 20.1f
 XC7 rbl7 ref refs pchb strobe tm preset pval q7 vdd 0 esswin_comparator
 CQ7 q7 0 15f
 XSW8 level2 rbl8 clk clkb vdd 0 tb_level_switch
-CBL8 rbl8 0 9.3f
+CBL8 rbl8 0 20.1f
 XC8 rbl8 ref refs pchb strobe tm preset pval q8 vdd 0 esswin_comparator
 CQ8 q8 0 15f
 XSW9 level2 rbl9 clk clkb vdd 0 tb_level_switch
-CBL9 rbl9 0 9.3f
+CBL9 rbl9 0 20.1f
 XC9 rbl9 ref refs pchb strobe tm preset pval q9 vdd 0 esswin_comparator
 CQ9 q9 0 15f
 XSW10 level2 rbl10 clk clkb vdd 0 tb_level_switch
-CBL10 rbl10 0 9.3f
+CBL10 rbl10 0 20.1f
 XC10 rbl10 ref refs pchb strobe tm preset pval q10 vdd 0 esswin_comparator
 CQ10 q10 0 15f
 XSW11 level2 rbl11 clk clkb vdd 0 tb_level_switch
-CBL11 rbl11 0 9.3f
+CBL11 rbl11 0 20.1f
 XC11 rbl11 ref refs pchb strobe tm preset pval q11 vdd 0 esswin_comparator
 CQ11 q11 0 15f
 XSW12 level3 rbl12 clk clkb vdd 0 tb_level_switch
-CBL12 rbl12 0 9.3f
+CBL12 rbl12 0 20.1f
 XC12 rbl12 ref refs pchb strobe tm preset pval q12 vdd 0 esswin_comparator
 CQ12 q12 0 15f
 XSW13 level3 rbl13 clk clkb vdd 0 tb_level_switch
-CBL13 rbl13 0 9.3f
+CBL13 rbl13 0 20.1f
 XC13 rbl13 ref refs pchb strobe tm preset pval q13 vdd 0 esswin_comparator
 CQ13 q13 0 15f
 XSW14 level3 rbl14 clk clkb vdd 0 tb_level_switch
-CBL14 rbl14 0 9.3f
+CBL14 rbl14 0 20.1f
 XC14 rbl14 ref refs pchb strobe tm preset pval q14 vdd 0 esswin_comparator
 CQ14 q14 0 15f
 XSW15 level3 rbl15 clk clkb vdd 0 tb_level_switch
-CBL15 rbl15 0 9.3f
+CBL15 rbl15 0 20.1f
 XC15 rbl15 ref refs pchb strobe tm preset pval q15 vdd 0 esswin_comparator
 CQ15 q15 0 15f
 

@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had only the
 specification, the plan and the locked limits, and later by a second reading
 of the plan. The first cut was then reviewed on its own tree, with its
 netlists read, its CI run once and its read path, comparator and energy
-measured again (findings FR-1 to FR-10). Each finding below was worked through with a concrete case, and
+measured again (findings FR-1 to FR-10), and the drawn column of the second cut and its changed plan were reviewed likewise (FR-11 to FR-16, CR-1 to CR-5). Each finding below was worked through with a concrete case, and
 the plan carries its fix. No limit was eased. The last column gives the test
 or run that covers the finding and its result so far. Figures name the run
 that made them: ``signoff sim signoff/esswin.toml BENCH --corner C`` on the
@@ -180,3 +180,78 @@ schematic, or the CI run of ``signoff run``.
      - STROBE comes 0.3 to 0.4 ns after the read-0 bitline has its swing.
      - None now; a replica-bitline strobe is later work.
      - Access bench at five corners. Result: 1.37 to 3.16 ns over five corners on the drawn column, with the other columns' loads on the control's nets (CI run of 8878249).
+   * - FR-11
+     - high
+     - Read energy 6.13 pJ at tt on the row-and-track drawing, 2.27 pJ of it
+       wiring.
+     - Compact column drawn by hand; high-resistance sense string with the
+       test string switched at both ends; tail and reset resized.
+     - Read bench at tt on the compact drawn column: 4.65 pJ (columns 2.66,
+       control 1.49, read decoder 0.33, ladder 0.10; signoff sim, read at
+       tt). Open, in signoff/pending.
+   * - FR-12
+     - high
+     - The hysteresis and window benches simulated the schematic comparator;
+       the steering charged its hold gates from REF.
+     - Every drawn leaf has its layout key; the hold gates swing to REFS.
+     - Hysteresis on the extracted comparator: 18.1 to 23.5 mV at tt,
+       ss_cold and ff_hot; window 64 of 64 at tt and in 40 samples, worst
+       margin 14.4 mV; REF 6.5 to 8.5 mV below its tap at the window reads,
+       over the 3 mV row (signoff sim, hysteresis and window). Open for REF.
+   * - FR-13
+     - medium
+     - STROBE to Q 1.62 ns at ss_cold on the drawn column.
+     - Short latch wiring in the compact comparator.
+     - column_strobe_to_q: 0.64 ns at tt and 1.10 ns at ss_cold (signoff
+       sim, column), over the 0.8 ns aim. Open.
+   * - FR-14
+     - high
+     - The layout script was a row placer and track router.
+     - Bitcell, precharge and comparator drawn by hand with explicit
+       coordinates, abutted at a 6.0 um pitch.
+     - signoff/column.toml: DRC, LVS and extraction pass; bitcell 22.2 um2
+       (18.8 um2 at its pitch), precharge 13.9 um2, comparator 185 um2 with
+       79 fF of wiring, column 508 um2, RBL outside the comparator 20.9 fF.
+   * - FR-15
+     - medium
+     - REF coupled to switching nets inside the comparator.
+     - REF runs at the cell's top beside the sampling switch.
+     - REF couples 0.53 fF to pch and 0.21 fF to the sampled reference on
+       the extraction; the solid-word read run is not built. Open.
+   * - FR-16
+     - low
+     - The read-1 bitline drops about 280 mV when STROBE rises.
+     - None needed; kick_mv stays printed.
+     - Hysteresis bench prints kick_mv: 0.5 to 3.1 mV at tt, ss_cold and
+       ff_hot (signoff sim, hysteresis).
+   * - CR-1
+     - high
+     - A test string cut only at its top drags every tap toward VSS.
+     - Test and steering strings switched by TM at both ends.
+     - Settle bench at tt: 32.2 ns, REF within 1 mV 188 ns after power-up,
+       52 and 68 ns after TM falls from VHI and VLO (signoff sim, settle).
+   * - CR-2
+     - high
+     - At 4 fF a switching net, comparator wiring costs about 0.9 pJ.
+     - 1.5 fF or less on each net that switches every read.
+     - Extraction: 3.7 to 7.3 fF on those nets. Open, in signoff/pending.
+   * - CR-3
+     - high
+     - On a compact bitline each fF of mismatch weighs more in the kick.
+     - Sampling capacitor of junction and gate matched on the extraction.
+     - sample_match -1.9% at tt (column_cap); kick row met, 0.5 to 3.1 mV at
+       tt, ss_cold and ff_hot (signoff sim, hysteresis).
+   * - CR-4
+     - high
+     - Hold gates swung to VDD cannot keep hysteresis in 15 to 50 mV.
+     - The hold gates swing to REFS.
+     - Hysteresis 18.1 to 23.5 mV at tt, ss_cold and ff_hot on the extracted
+       comparator (signoff sim, hysteresis).
+   * - CR-5
+     - medium
+     - The sense string's 20 ns time constant needs a wait after power-up and
+       after TM falls.
+     - Settle bench prints both waits; every bench reads after them.
+     - 188 ns after power-up, 52 ns and 68 ns after TM falls from VHI and VLO
+       at tt (signoff sim, settle); every bench's first sense-mode read is at
+       260 ns or later.

@@ -424,3 +424,46 @@ run one way. The hold gates of the steering NORs swung from REF and carried
 through the sixteen comparators. Every drawn cell now has its layout key, the
 hold gates swing to REFS, a copy of the selected tap from its own string in
 the ladder, and the comparator is redrawn compact.
+
+Sampling capacitor sized on a schematic column
+----------------------------------------------
+
+A column whose comparator had no drawing yet was simulated as its schematic,
+and signoff then simulated its bitcells and precharge as schematics too, so
+the column capacitance bench gave 10.1 fF on RBL outside the comparator, with
+no wire. The sampling capacitor was cut to match (10.2 fF), and the hysteresis
+bench, its bitline at 10.3 fF, found the sense-mode trip point 13 mV below
+REF at tt: on about 10 fF the decision's kick takes RBL and the sampled
+reference from 0.90 V down to 0.45 V, so 0.1 fF of mismatch is several mV
+(signoff sim, column_cap and hysteresis at tt). On the drawn column RBL
+carries 21.0 fF outside the comparator (column_cap at tt on the extracted
+column), and the sampling capacitor is sized for that, with the bench loads
+set to the same figure.
+
+Drawn comparator with unequal d1 and d2
+---------------------------------------
+
+The first compact comparator drawing put the PCHB lane and the VSS trunk
+beside d2 and the two hold lanes beside d1, and ran the pair's d2 strap short
+beside d1's long one. d2 carried 6.9 fF of wiring against 5.4 fF on d1, and
+the hysteresis bench on the extracted comparator found the sense-mode trip
+point 13.3 mV below REF at tt, with the window thresholds shifted alike
+(signoff sim, hysteresis at tt). Shields now run beside d1 as the PCHB lane
+and the trunk run beside d2, and the pair's d1 and d2 straps are equal and lie
+on either side of common, and RBL reaches its gate bar at the cell's edge, away
+from d1. d1 and d2 carry 6.9 and 7.3 fF, and with the sampling gate trimmed to
+0.5 fF under the bitline the sense-mode offset is -1.2 mV at tt, 0.6 mV at
+ss_cold and -3.3 mV at ff_hot, the residual kick 0.5 to 3.1 mV (signoff sim,
+hysteresis at each of the three corners).
+
+Planted write-port fault on the drawn bitcell
+---------------------------------------------
+
+Once the bitcell was drawn and simulated from its extraction, the planted
+fault that widened an access device in the schematic alone no longer reached
+any bench. Drawn faults that fit the cell do not upset it: the right
+pull-down at 0.15 um left a write-port margin of 177 mV, and on the schematic
+an access device of 1 um against that pull-down still left 58 mV (signoff
+sim, hold at tt). The planted fault now ties the right pull-down's gate to
+VDD in both the drawing and the netlist, which leaves the cell one state and
+a write-port margin of -384 mV.

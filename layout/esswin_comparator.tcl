@@ -590,7 +590,7 @@ m1 4.72 23.3 4.98 24.005
 v1 4.85 23.4 h
 v2 4.85 23.4 h metal2
 m3 0.40 23.3 4.995 23.5
-v3 0.40 23.4 h
+v3 0.40 23.4 v
 
 # input pair, common-centroid: RBL devices at the ends, their gates on a bar
 # below; REF devices in the middle, gates above
@@ -600,32 +600,32 @@ fet xin2b n 2.0 0.3 2 3.68 25.6 topc 1 botc 0
 fet xin1b n 2.0 0.3 2 5.04 25.6 topc 0 botc 1
 m1 0.15 24.30 5.85 24.46
 foreach x {0.28 1.64 3.00 4.36 5.72} {
-    v1 $x 25.0
-    v2 $x 25.0 v metal2
-}
-foreach x {0.96 5.04} {
     v1 $x 25.6
     v2 $x 25.6 v metal2
+}
+foreach x {0.96 5.04} {
+    v1 $x 25.0
+    v2 $x 25.0 v metal2
 }
 foreach x {2.32 3.68} {
     v1 $x 26.2
     v2 $x 26.2 v metal2
 }
-m3 0.18 24.855 5.82 25.145
-m3 0.86 25.455 5.14 25.745
-m3 2.22 26.055 4.8 26.345
+m3 0.86 24.855 5.14 25.145
+m3 0.18 25.455 5.82 25.745
+m3 0.86 26.055 5.14 26.345
 
 # d1, d2 and common down to the latch and the reset row
-v3 1.3 25.6 v
-v3 1.3 16.2 h
-m4 1.2 16.1 1.4 25.7
+v3 1.3 25.0 v
+v3 1.3 16.2 v
+m4 1.2 16.1 1.4 25.145
 v3 4.7 26.2 v
 v3 4.7 16.2 v
 m4 4.6 16.1 4.8 26.3
 v1 0.43 20.45
 v2 0.43 20.45 v metal2
 m3 0.43 20.35 1.3 20.55
-v3 1.3 20.45 h
+v3 1.3 20.45 v
 v1 5.57 20.45
 v2 5.57 20.45 v metal2
 m3 4.7 20.35 5.57 20.55
@@ -636,42 +636,42 @@ v1 3.51 21.0
 v2 3.51 21.0 v metal2
 m3 2.39 20.9 3.61 21.1
 v3 3.0 21.0 h
-v3 3.0 25.0 h
-m4 2.9 20.9 3.1 25.1
+v3 3.0 25.6 v
+m4 2.9 20.9 3.1 25.745
 
 # sampling switch and capacitor over the REF devices' gate bar, which reaches
 # each switch; the capacitor's gate joins the bar in poly
 m1 0.725 26.74 5.39 26.90
 fet xsamplen n 0.3 0.13 1 0.6 27.5 topc 0 botc 0
 drop 0.855 26.9 27.58
-flag 0.6 27.65 1.0 27.98 up
-fet xcgate n 1.0 0.3 1 1.8 27.85 topc 0 botc 0
-poly 1.65 26.9 1.95 27.35
-fet xcjunction n 1.0 0.13 2 3.2 27.85 topc 1 botc 0
-foreach x {2.69 3.2 3.71} {
+flag 0.6 27.65 0.85 27.98 up
+fet xcgate n 2.0 0.50 1 1.85 28.35 topc 0 botc 0
+poly 1.83 26.9 2.10 27.35
+fet xcjunction n 2.0 0.13 2 3.35 28.35 topc 1 botc 0
+foreach x {2.84 3.35 3.86} {
     drop $x 26.9 27.42
 }
-fet xsamplep p 0.3 0.13 1 5.005 27.85 topc 0 botc 0
-flag 5.005 27.7 5.005 27.38
-rect nwell 4.29 27.39 5.84 28.99
+fet xsamplep p 0.3 0.13 1 5.045 27.85 topc 0 botc 0
+flag 5.045 27.7 5.045 27.38
+rect nwell 4.33 27.39 5.84 28.99
 rect nsd 5.05 28.45 5.6 28.75
 rect nsc 5.12 28.52 5.53 28.68
 m1 5.05 28.45 5.6 28.75
-v1 5.26 27.85 h
-m1 5.13 27.745 5.39 28.1
-m2 5.16 26.82 5.36 27.95
-v1 5.26 26.82 h
+v1 5.30 27.85 h
+m1 5.17 27.745 5.43 28.1
+m2 5.20 26.82 5.40 27.95
+v1 5.30 26.82 h
 
 # caps' VSS bar, to the VSS line and the trunk
-drop 1.46 28.28 28.65
-drop 2.14 28.28 28.65
-m1 1.33 28.465 4.05 28.675
-v1 2.45 28.57 h
-v1 3.9 28.57 h
-v2 3.9 28.57 h metal2
-v3 3.9 28.57 h metal3
-m4 3.755 28.42 4.045 29.0
-m4 3.8 28.8 5.25 29.0
+drop 1.41 29.28 29.675
+drop 2.29 29.28 29.675
+m1 1.255 29.465 4.05 29.675
+v1 2.45 29.57 h
+v1 3.9 29.57 h
+v2 3.9 29.57 h metal2
+v3 3.9 29.57 h metal3
+m4 3.755 29.42 4.045 30.0
+m4 3.8 29.8 5.25 30.0
 
 # ports: PCHB onto the switch pmos, pch onto the nmos, REF on both
 m3 0 26.95 6.0 27.15
@@ -679,12 +679,13 @@ pin PCHB metal3 0 26.95 0.3 27.15
 v3 4.2 27.05 v
 v2 4.2 27.05 v
 m2 4.1 26.9 4.3 27.62
-v1 4.2 27.38 h
-m1 4.055 27.275 5.23 27.485
-v1 1.0 27.98 h
-m2 0.9 27.45 1.1 28.17
-v2 1.0 27.6 v
-m3 0.9 27.5 3.6 27.7
+m2 4.1 27.28 4.6 27.48
+v1 4.45 27.38 h
+m1 4.305 27.275 5.27 27.485
+v1 0.85 27.98 h
+m2 0.75 27.45 0.95 28.17
+v2 0.85 27.6 v
+m3 0.75 27.5 3.6 27.7
 v3 3.6 27.6 h
 m3 0 28.0 6.0 28.2
 pin REF metal3 0 28.0 0.3 28.2
@@ -692,30 +693,43 @@ v1 0.345 27.5
 m1 0.215 27.355 0.475 27.72
 m2 0.245 27.5 0.445 28.1
 v2 0.345 28.1 h
-v1 4.75 27.85 h
-m1 4.62 27.745 4.88 28.1
-m2 4.605 27.7 4.895 28.2
-v2 4.75 28.1 h
+v1 4.79 27.85 h
+m1 4.66 27.745 4.92 28.1
+m2 4.645 27.7 4.935 28.2
+v2 4.79 28.1 h
 
 # RBL from its column line to the RBL devices' gate bar
-m2 1.5 28.55 1.7 29.1
-v2 1.6 28.7 h metal2
-v3 1.6 28.7 h metal3
-m4 0.75 28.6 1.745 28.8
-m4 0.75 24.38 0.95 28.8
-v3 0.85 24.38 v metal3
-v2 0.85 24.38 v metal2
-v1 0.85 24.38 h
+m2 1.5 29.55 1.7 30.1
+v2 1.6 29.7 h metal2
+v3 1.6 29.7 h metal3
+m4 0.30 29.6 1.745 29.8
+m4 0.30 24.38 0.50 29.8
+v3 0.40 24.38 v metal3
+v2 0.40 24.38 h metal2
+v1 0.40 24.38 h
 
 # column lines at the top edge
-m2 2.3 28.45 2.6 29.1
-m2 5.4 28.45 5.7 29.1
+m2 2.3 29.45 2.6 30.1
+m2 5.4 28.45 5.7 30.1
 v1 5.55 28.6 h
 v2 5.6 28.6 h metal3
 v3 5.65 28.6 v
-pin RBL metal2 1.5 28.8 1.7 29.1
-pin VSS metal2 2.3 28.8 2.6 29.1
-pin VDD metal2 5.4 28.8 5.7 29.1
+pin RBL metal2 1.5 29.8 1.7 30.1
+pin VSS metal2 2.3 29.8 2.6 30.1
+pin VDD metal2 5.4 29.8 5.7 30.1
+
+# shields beside d1, as the PCHB lane and the VSS trunk lie beside d2, so that
+# both see the same load; the hold lanes would otherwise load d1 alone
+v1 0.85 15.1 h
+v2 0.85 15.1 h metal2
+v3 0.85 15.1 v
+pad metal3 0.85 15.1 h
+m4 0.75 14.955 0.95 24.0
+v1 1.8 19.0 h
+v2 1.8 19.0 h metal2
+v3 1.8 19.0 v
+pad metal3 1.8 19.0 h
+m4 1.7 16.1 1.9 26.3
 
 # pch and PCHB from the logic up to the sampling switch
 v1 3.915 14.6
@@ -731,7 +745,7 @@ v3 4.2 12.92 v
 m4 4.1 12.77 4.3 27.2
 
 # supplies: a trunk each on Metal4, a stack on every rail
-set top 29.0
+set top 30.0
 foreach {net x rails} {VSS 5.15 {0.3 7.7 15.1 22.9} VDD 5.65 {4.0 11.4 19.0}} {
     foreach yr $rails {
         v1 $x $yr h

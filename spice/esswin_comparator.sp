@@ -5,14 +5,15 @@ xpchinv pch PCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xpchinvp pch PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xsamplen REF pch ref_sample VSS sg13_lv_nmos w=0.3u l=0.13u
 xsamplep REF PCHB ref_sample VDD sg13_lv_pmos w=0.3u l=0.13u
-* sampling capacitor, matched to the 10.1 fF on RBL outside this cell in a column
-* of drawn cells (read access junctions, precharge, keeper, wire) so that the kick
-* is common mode. the kick before the decision moves the trip point by about
-* 10 mV per fF of mismatch. a gate alone rose 2 fF from ss_cold to ff_hot against
-* a flat bitline; junction and gate together track it over corners and from VLO
-* to VHI. the gate's l is the trim, set on the column bench
-xcjunction ref_sample VSS ref_sample VSS sg13_lv_nmos w=2u l=0.13u ng=2
-xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=1u l=0.3u
+* sampling capacitor, matched to the 21.0 fF on RBL outside this cell in the
+* drawn column (read access junctions, precharge, keeper, wire) so that the kick
+* is common mode; the kick before the decision moves the trip point by about
+* 10 to 15 mV per fF of mismatch. junction and gate together track the bitline
+* over corners and from VLO to VHI. the gate's l is the trim, set on the
+* extracted column 0.5 fF short of the bitline, because the drawn RBL couples
+* more to d1 and common than the sampled reference does
+xcjunction ref_sample VSS ref_sample VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xcgate VSS ref_sample VSS VSS sg13_lv_nmos w=2u l=0.50u
 
 * strongarm latch
 xtail common STROBE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
