@@ -53,7 +53,7 @@ XS_WWL15 s_wwln wwl15 vdrv 0 tb_drive
 * probe levels, one a cycle from the third read on, each changed 2 ns before
 * its edge
 .param first=0.8 base=0.8 step=0.008 correction=0
-VLEVEL level 0 pwl(0 {first} 92.95n {first} 93.05n {base+0*step} 97.95n {base+0*step} 98.05n {base+1*step} 102.95n {base+1*step} 103.05n {base+2*step} 107.95n {base+2*step} 108.05n {base+3*step} 112.95n {base+3*step} 113.05n {base+4*step} 117.95n {base+4*step} 118.05n {base+5*step} 122.95n {base+5*step} 123.05n {base+6*step} 127.95n {base+6*step} 128.05n {base+7*step} 132.95n {base+7*step} 133.05n {base+8*step} 137.95n {base+8*step} 138.05n {base+9*step} 142.95n {base+9*step} 143.05n {base+10*step})
+VLEVEL level 0 pwl(0 {first} 272.95n {first} 273.05n {base+0*step} 277.95n {base+0*step} 278.05n {base+1*step} 282.95n {base+1*step} 283.05n {base+2*step} 287.95n {base+2*step} 288.05n {base+3*step} 292.95n {base+3*step} 293.05n {base+4*step} 297.95n {base+4*step} 298.05n {base+5*step} 302.95n {base+5*step} 303.05n {base+6*step} 307.95n {base+6*step} 308.05n {base+7*step} 312.95n {base+7*step} 313.05n {base+8*step} 317.95n {base+8*step} 318.05n {base+9*step} 322.95n {base+9*step} 323.05n {base+10*step})
 
 * level switch, on from the end of the previous read until 0.15 ns before
 * STROBE, so the level is held once the precharge lets go and the comparator
@@ -65,7 +65,7 @@ VLEVEL level 0 pwl(0 {first} 92.95n {first} 93.05n {base+0*step} 97.95n {base+0*
 * rbl; a wide nmos turns it off fast and a weak pmos turns it on
 .param release=1n
 VHV vhv 0 pwl(0 0 1n 3.3)
-VS_FORCE s_force 0 pulse(0 {vdd} 87.6n 50p 50p {2.35n+release} 5n)
+VS_FORCE s_force 0 pulse(0 {vdd} 267.6n 50p 50p {2.35n+release} 5n)
 XS_FORCE s_force force vdrv 0 tb_drive
 XFORCEB force force_b vdrv 0 tb_inv
 xpull switch 0 vhv vhv sg13_hv_pmos w=0.3u l=2u

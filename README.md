@@ -19,7 +19,7 @@ Esswin is a 16-word by 16-bit register-file macro for a small processor core, bu
         esswin_ladder (VHI, VSENSE, VLO, reference mux) <-- TM, REFSEL
 ```
 
-Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit's devices in ngspice. The read column (16 bitcells, precharge and comparator) is drawn in Magic from the kit's device generators by `layout/esswin_column.tcl`, and the read, access and sense benches simulate its extracted netlist. The datasheet is `doc/datasheet.rst`.
+Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit's devices in ngspice. The read column is drawn in Magic from the kit's device generators: the bitcell, the precharge and the comparator each by their own script in `layout/`, placed by hand at a 6.0 um pitch and abutted into the column by `layout/esswin_column.tcl` (bitcell 18.8 um2 at its pitch, comparator 185 um2, column 508 um2). Every bench simulates the extracted netlist of each drawn block it uses. The datasheet is `doc/datasheet.rst`.
 
 ![Drawn read column](doc/column_layout.png)
 
@@ -47,7 +47,7 @@ The crossings outside the locked corners (slow and hot at 1.08 V, fast and cold 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/esswin.toml` includes the locked limits `signoff/esswin.limits.toml`, lists the leaf blocks, takes the drawn column's layout and holds every bench. `signoff/column.toml`, of kind analog, judges the drawn column alone: DRC in the kit's deck, LVS, extraction and one read row. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/esswin.toml` includes the locked limits `signoff/esswin.limits.toml`, lists the leaf blocks, takes the layout of every drawn block and holds every bench. `signoff/column.toml`, of kind analog, judges the drawn column alone: DRC in the kit's deck, LVS, extraction and one read row. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line is SIGNOFF OPEN.
 
 ## Use
 
