@@ -9,13 +9,13 @@ same comparator checks the bitline against two window references with
 hysteresis, so a tester reads every column's bitline margin as two bits.
 
 Every figure here is from ngspice on the kit's devices. The read column (16
-bitcells, the precharge and the comparator) is drawn, and the read, access and
-sense benches simulate its netlist as extracted by Magic with wiring
-capacitance; the other blocks are simulated from their schematics, with
-estimated wire loads on the control nets. The hysteresis, window, settle, hold
-and write benches use the schematic comparator and bitcell. The run that made
-each figure is named beside it; "the CI run" is one run of ``.ci/run`` on a
-clean clone of commit 8878249, whose circuits and benches this text describes.
+bitcells, the precharge and the comparator) is drawn, and every bench
+simulates each drawn block it uses from its netlist as extracted by Magic with
+wiring capacitance; the control, decoders, write drivers and ladder are
+simulated from their schematics, with estimated wire loads on the control
+nets. The run that made each figure is named beside it; "the CI run" is one
+run of ``.ci/run`` on a clean clone of commit 2fe0a63, whose circuits and
+benches this text describes.
 
 Ports
 -----
@@ -76,13 +76,19 @@ reference is 9/12 of VDD, so the read-1 side has VDD/4 of room.
 
 Each comparator samples REF onto its own capacitor while the precharge is on
 and isolates it when the read starts, so the decision's kick is common to the
-bitline and the sampled reference. The capacitor (two junction devices and a
-trim gate) matches the extracted bitline outside the comparator within 1% at
-tt, ss_cold and ff_hot. A PMOS holds the latch's tail node at VDD before
-STROBE, so the falling bitline does not drag the sampled reference.
+bitline and the sampled reference. The capacitor (a junction device and a
+trim gate) is set 0.5 fF under the 21 fF that the drawn column puts on RBL
+outside the comparator, because the drawn RBL couples more to the latch's
+internal nodes than the sampled reference does; the column capacitance bench
+finds it within -3.4% of the bitline at tt, ss_cold and ff_hot (CI run). A
+PMOS holds the latch's tail node at VDD before STROBE, so the falling bitline
+does not drag the sampled reference.
 
 In test mode the reference is VHI (10/12 of VDD) or VLO (8/12 of VDD), and a
-second input pair enabled by TM adds current on the side of the held decision.
+second pair enabled by TM adds current on the side of the held decision. Its
+gates swing to REFS, a copy of the selected tap from its own string in the
+ladder, so the hysteresis follows the input pair's overdrive and draws no
+charge from REF.
 The upper reference is checked from a preset 0 and the lower from a preset 1.
 An in-band column reads 01, a column above the band 11 and below it 00.
 
@@ -110,34 +116,32 @@ at most once, 0.3 ns after the edge, and every Q bit toggles.
      - Energy per read (pJ, limit 4 at tt)
    * - tt
      - 512
-     - 1.89
-     - 6.13
+     - 1.53
+     - 4.68
    * - ss_cold
      - 512
-     - 3.07
-     - 4.83
+     - 2.47
+     - 3.66
    * - ff_hot
      - 512
-     - 1.35
-     - 7.93
+     - 1.10
+     - 6.10
    * - sf_cold
      - 512
-     - 2.34
-     - 4.91
+     - 1.89
+     - 3.72
    * - fs_hot
      - 512
-     - 2.44
-     - 4.99
+     - 1.96
+     - 3.79
 
-The read energy misses its limit on the drawn columns and stands in
-``signoff/pending`` after three recorded attempts (two comparator drawings and
-the control, in the document Design failures). The read bench feeds every
-block from its own supply (``esswin_blocks``, the macro's own netlist with the
-supply pins apart), so the split below is from the same CI run at tt and adds
-up to the drawn figure. The control's share holds the PCHB and STROBE wiring
-of the drawn columns that it drives; the columns' share holds the comparators,
-cells and precharge with their own wiring. Every read strobes all 16
-comparators, so the columns' share is the one that must fall most.
+The read energy misses its limit on the compact drawn columns and stands in
+``signoff/pending``; the row-and-track drawing took 6.13 pJ. The read bench
+feeds every block from its own supply (``esswin_blocks``, the macro's own
+netlist with the supply pins apart), so the split below is from the same CI
+run at tt and adds up to the drawn figure. The control's share holds the PCHB
+and STROBE wiring of the drawn columns that it drives; the columns' share
+holds the comparators, cells and precharge with their own wiring.
 
 .. list-table::
    :header-rows: 1
@@ -145,19 +149,19 @@ comparators, so the columns' share is the one that must fall most.
    * - Block (drawn columns, tt)
      - Energy per read (pJ)
    * - 16 columns (comparators, cells, precharge)
-     - 3.65
+     - 2.69
    * - control (clock, latches, phases, replicas, precharge enable, strobe)
-     - 1.68
+     - 1.50
    * - ladder (string current)
-     - 0.37
+     - 0.10
    * - read decoder
-     - 0.36
+     - 0.33
    * - 16 write drivers
      - 0.07
    * - write decoder
      - 0.01
    * - macro
-     - 6.13
+     - 4.68
 
 Access bench: the drawn column between two drawn neighbours reading the
 opposite data, the other 13 columns as wordline loads and as their extracted
@@ -170,26 +174,28 @@ row 0 and back, and a write of opposite data to row 3 in the same cycle.
    * - Corner
      - Access, CLK to Q (ns, limit 4.0)
    * - tt
-     - 1.93
+     - 1.63
    * - ss_cold
-     - 3.16
+     - 2.66
    * - ff_hot
-     - 1.37
+     - 1.16
    * - sf_cold
-     - 2.40
+     - 2.01
    * - fs_hot
-     - 2.50
+     - 2.10
 
 Drawn column alone (``signoff run signoff/column.toml``, in the CI run): DRC
 with no error in the kit's deck, LVS match and capacitance extraction for the
 bitcell, the precharge, the comparator and the column; a read of 1 and of 0 on
-the extracted column at tt, ss_cold and ff_hot, with STROBE to Q 0.67 to
-1.62 ns (worst at ss_cold, own limit 2.75 ns, the 4.0 ns access less the
+the extracted column at tt, ss_cold and ff_hot, with STROBE to Q 0.45 to
+1.10 ns (worst at ss_cold, own limit 2.75 ns, the 4.0 ns access less the
 1.25 ns from CLK to STROBE). The sampled reference matches the extracted
-bitline outside the comparator within -0.39 to +0.39% over the three corners.
-The column is 6794 um2, the bitcell 170.7 um2, the precharge 139.6 um2 and the
-comparator 1911 um2; its input pair and latch are drawn interleaved with
-dummies.
+bitline outside the comparator within -3.4% over the three corners. The column
+is 508 um2 (16 bitcells of 6.0 by 3.13 um, the precharge and the comparator,
+all at a 6.0 um pitch). The comparator is 185 um2 with 79 fF of wiring: its
+logic rows at the bottom, then the latch with its resets, the hold devices,
+the input pair common-centroid with the RBL devices at its ends, and the
+sampling switch and capacitor at the top, where REF and RBL enter.
 
 Sense bench: the drawn column with the decoder, the control and the ladder,
 from a supply ramp, with the cells written through the write port. Rows 0 (1)
@@ -201,15 +207,12 @@ with its own kick. The fine sweep's source is lowered by the release error
 that the coarse sweep measured near the trip point. Levels are read 0.1 ns
 before STROBE, and each read is judged against the trip point of its own
 sample. Over 40 samples at ss_cold the margin (the worse of the two sides) is
-265.2 mV mean with 15.7 mV sigma, so mean - 3 sigma is 218.1 mV against a limit
-of 60 mV, and every sample gave a figure. The trip point lies -20.7 to +41.2 mV
-from the sampled reference, 7.1 mV mean and 15.7 mV sigma: the strobe pulls
-both inputs down by about 230 mV at ss_cold, the decision then takes over a
-nanosecond, and the keeper lifts the floating bitline meanwhile. The fine
-levels land within 0.9 mV of their targets (2.9 to 5.7 mV in the coarse
-sweep), and the sampled reference sits 1.1 to 3.3 mV below REF before STROBE.
+296.6 mV mean with 18.2 mV sigma, so mean - 3 sigma is 242.0 mV against a limit
+of 60 mV, and every sample gave a figure. In this bench the keeper lifts the
+floating bitline while the decision takes over a nanosecond at ss_cold, so
+the trip point lies well below the sampled reference.
 
-Hold and write benches: butterfly of the schematic bitcell with its storage
+Hold and write benches: butterfly of the extracted bitcell with its storage
 nodes forced from the bench, and the highest WBL level that flips the cell.
 
 .. list-table::
@@ -220,37 +223,39 @@ nodes forced from the bench, and the highest WBL level that flips the cell.
      - Hold sigma (mV)
      - Hold mean - 4 sigma (mV, limit 150)
    * - tt
-     - 406.5
-     - 6.1
-     - 382.1
+     - 408.4
+     - 12.2
+     - 359.6
    * - ss_cold
-     - 429.7
-     - 6.1
-     - 405.4
+     - 431.3
+     - 9.3
+     - 394.0
    * - ff_hot
-     - 382.9
-     - 6.4
-     - 357.3
+     - 384.5
+     - 12.2
+     - 335.8
    * - sf_cold
-     - 415.9
-     - 6.1
-     - 391.7
+     - 417.0
+     - 9.1
+     - 380.5
    * - fs_hot
-     - 388.8
-     - 6.6
-     - 362.5
+     - 389.4
+     - 6.2
+     - 364.7
 
-The write margin at ss_cold is 285.8 mV mean and 20.9 mV sigma, 202.2 mV at
+The write margin at ss_cold is 281.8 mV mean and 15.1 mV sigma, 221.5 mV at
 mean - 4 sigma against a limit of 100 mV. The write-port margin, with the write
-wordline and both write bitlines high, is 178 to 266 mV over the five
-corners, worst at fs_hot (own limit above 0).
+wordline and both write bitlines high, is 156 mV or more over the five
+corners and 40 samples, worst at fs_hot (own limit above 0).
 
-Hysteresis bench: the schematic comparator on a bitline of 16 read ports, the
-precharge and keeper and wire, 24.4 fF in all like the schematic sampled
-reference, with the ladder and the control. Every sweep starts 34 to 39 mV
-from its trip point after REF has settled. The decision at 2 mV is the time
-from STROBE until x1 and x2 are VDD/2 apart, 2 mV from the trip point; at
-ss_cold it is over the 0.6 ns aimed at (design review, FR-6).
+Hysteresis bench: the extracted comparator on a bitline of 16 read ports, the
+precharge and keeper and wire, 21.0 fF in all like the drawn column's bitline
+outside the comparator, with the ladder and the control. Every sweep starts 29
+to 36 mV from its trip point after REF has settled. The residual kick is the
+change of the bitline less the sampled reference from STROBE to the decision,
+at the read nearest each trip point (own limit 5 mV). The decision at 2 mV is
+the time from STROBE until x1 and x2 are VDD/2 apart, 2 mV from the trip
+point; at ss_cold it is over the 0.6 ns aimed at (design review, FR-6).
 
 .. list-table::
    :header-rows: 1
@@ -258,46 +263,58 @@ ss_cold it is over the 0.6 ns aimed at (design review, FR-6).
    * - Corner
      - Hysteresis at VHI / VLO (mV, limit 15 to 50)
      - Sense trip after preset 0 / 1 (mV)
+     - Residual kick (mV)
      - Decision at 2 mV (ns)
    * - tt
-     - 24.2 / 23.9
-     - -1.94 / -1.94
-     - 0.45
+     - 18.1 / 19.9
+     - -1.22 / -1.21
+     - 1.1 to 3.1
+     - 0.54
    * - ss_cold
-     - 19.9 / 24.8
-     - -4.58 / -4.13
-     - 0.73
+     - 19.8 / 23.5
+     - 1.50 / -0.38
+     - 1.7 to 2.9
+     - 0.92
    * - ff_hot
-     - 26.1 / 26.3
-     - 0.72 / 0.72
-     - 0.40
+     - 20.1 / 22.2
+     - -3.59 / -3.09
+     - 0.5 to 2.9
+     - 0.45
    * - sf_cold
-     - 22.1 / 23.3
-     - -2.28 / -2.27
-     - 0.56
+     - 18.1 / 21.5
+     - 0.50 / 0.52
+     - 1.0 to 3.9
+     - 0.69
    * - fs_hot
-     - 24.0 / 24.1
-     - -2.09 / -1.96
-     - 0.61
+     - 19.8 / 19.9
+     - -3.43 / -3.75
+     - 2.7 to 4.8
+     - 0.72
 
-Window bench: 16 schematic comparators on bitline loads matched to their
-sampled references, the ladder and the control, four groups of four columns
-at 50 mV inside and outside VHI and VLO, each read 30 ns after its preset.
-Every corner gives 64 correct results of 64, with worst margins of 26.9 mV (tt)
-to 28.5 mV (fs_hot) and every level within 1.6 mV of its target. Over 40
-samples at ss_cold every sample gives 64, with worst margins of 22.7 to
-26.7 mV. Outside CI and the specification's rows, 40 samples at ff_hot also
-give 64 each, with worst margins of 22.0 to 25.8 mV (signoff sim, window at
-ff_hot with 40 samples, on commit bffcf84's benches). A run of one comparator
-alone outside the benches gave an offset sigma of 4.70 mV at ss_cold over 40
-seeds, before the latch nmos grew to 3.6/0.3 um.
+Window bench: 16 extracted comparators on bitline loads matched to the drawn
+column's bitline, the ladder and the control, four groups of four columns at
+50 mV inside and outside VHI and VLO, each read 30 ns after its preset and
+judged from Q 1.5 ns after STROBE. tt, ff_hot, sf_cold and fs_hot give 64
+correct results of 64, with worst margins of 25.3 mV (ff_hot) to 28.8 mV
+(fs_hot) and every level within 2.2 mV of its target. At ss_cold the 16 reads
+46 mV below VLO after a preset of 1 reach the right bit 1.5 to 3 ns after
+STROBE, after the bench reads Q, so the nominal run gives 48 of 64 and the
+window rows stand in ``signoff/pending`` (design review, FR-13). REF sits 5.4
+to 8.2 mV below its tap at the window reads over the five corners, over the
+3 mV row: the sixteen sampling capacitors take back from REF the charge of
+each decision's kick.
 
-Settle bench: the ladder, the mux and the decoupling with 16 schematic
+Settle bench: the ladder, the mux and the decoupling with 16 extracted
 comparators sampling REF every cycle, REFSEL stepped down to VLO for 100 ns
 and back to VHI for 60 ns in test mode. REF settles within 1 mV of a new tap
-in 31.9 to 35.1 ns over the five corners, worst at ss_cold, where its last
-tail at VLO has a time constant of about 13 ns (own limit 40 ns; the
-sequencer waits 60 ns). The ladder draws 52 to 76 uA.
+in 30.5 to 37.5 ns over the five corners, worst at ss_cold (own limit 40 ns;
+the sequencer waits 60 ns). The ladder draws 117 to 170 uA in test mode.
+
+After power-up, REF reaches 1 mV of VSENSE in 160 to 234 ns (worst at
+ss_cold); after TM falls from VHI it takes 29 to 57 ns and after TM falls from
+VLO 63 to 67 ns. The first sense-mode read must wait that long, because the
+sense string is high in resistance; every bench makes its first sense-mode
+read 260 ns after power-up.
 
 The corner crossings outside CI are in the document Corner crossings, from
 ``make crossings`` on the tree of commit f198d97; every row met there.

@@ -186,24 +186,26 @@ schematic, or the CI run of ``signoff run``.
        wiring.
      - Compact column drawn by hand; high-resistance sense string with the
        test string switched at both ends; tail and reset resized.
-     - Read bench at tt on the compact drawn column: 4.65 pJ (columns 2.66,
-       control 1.49, read decoder 0.33, ladder 0.10; signoff sim, read at
-       tt). Open, in signoff/pending.
+     - Read bench at tt on the compact drawn column: 4.68 pJ (columns 2.69,
+       control 1.50, read decoder 0.33, ladder 0.10; CI run of 2fe0a63).
+       Open, in signoff/pending.
    * - FR-12
      - high
      - The hysteresis and window benches simulated the schematic comparator;
        the steering charged its hold gates from REF.
      - Every drawn leaf has its layout key; the hold gates swing to REFS.
-     - Hysteresis on the extracted comparator: 18.1 to 23.5 mV at tt,
-       ss_cold and ff_hot; window 64 of 64 at tt and in 40 samples, worst
-       margin 14.4 mV; REF 6.5 to 8.5 mV below its tap at the window reads,
-       over the 3 mV row (signoff sim, hysteresis and window). Open for REF.
+     - Hysteresis on the extracted comparator: 18.1 to 23.5 mV at five
+       corners; window 64 of 64 at four corners and 48 at ss_cold, where the
+       decisions at VLO reach Q after the bench reads it (FR-13), and 48 in
+       every sample of window_mismatch; REF 5.4 to 8.2 mV below its tap at
+       the window reads, over the 3 mV row (CI run of 2fe0a63). Open.
    * - FR-13
      - medium
      - STROBE to Q 1.62 ns at ss_cold on the drawn column.
      - Short latch wiring in the compact comparator.
-     - column_strobe_to_q: 0.64 ns at tt and 1.10 ns at ss_cold (signoff
-       sim, column), over the 0.8 ns aim. Open.
+     - column_strobe_to_q: 0.45 to 1.10 ns, worst at ss_cold (CI run of
+       2fe0a63), over the 0.8 ns aim; the window bench's reads at VLO at
+       ss_cold reach Q 1.5 to 3 ns after STROBE. Open.
    * - FR-14
      - high
      - The layout script was a row placer and track router.
@@ -228,8 +230,8 @@ schematic, or the CI run of ``signoff run``.
      - high
      - A test string cut only at its top drags every tap toward VSS.
      - Test and steering strings switched by TM at both ends.
-     - Settle bench at tt: 32.2 ns, REF within 1 mV 188 ns after power-up,
-       52 and 68 ns after TM falls from VHI and VLO (signoff sim, settle).
+     - Settle 30.5 to 37.5 ns at five corners; read and sense rows met
+       (CI run of 2fe0a63).
    * - CR-2
      - high
      - At 4 fF a switching net, comparator wiring costs about 0.9 pJ.
@@ -239,19 +241,19 @@ schematic, or the CI run of ``signoff run``.
      - high
      - On a compact bitline each fF of mismatch weighs more in the kick.
      - Sampling capacitor of junction and gate matched on the extraction.
-     - sample_match -1.9% at tt (column_cap); kick row met, 0.5 to 3.1 mV at
-       tt, ss_cold and ff_hot (signoff sim, hysteresis).
+     - sample_match within -3.4% at three corners; kick row met, 0.5 to
+       4.8 mV at five corners (CI run of 2fe0a63).
    * - CR-4
      - high
      - Hold gates swung to VDD cannot keep hysteresis in 15 to 50 mV.
      - The hold gates swing to REFS.
-     - Hysteresis 18.1 to 23.5 mV at tt, ss_cold and ff_hot on the extracted
-       comparator (signoff sim, hysteresis).
+     - Hysteresis 18.1 to 23.5 mV at five corners on the extracted
+       comparator (CI run of 2fe0a63).
    * - CR-5
      - medium
      - The sense string's 20 ns time constant needs a wait after power-up and
        after TM falls.
      - Settle bench prints both waits; every bench reads after them.
-     - 188 ns after power-up, 52 ns and 68 ns after TM falls from VHI and VLO
-       at tt (signoff sim, settle); every bench's first sense-mode read is at
-       260 ns or later.
+     - 160 to 234 ns after power-up, 29 to 57 ns and 63 to 67 ns after TM
+       falls from VHI and VLO over five corners (CI run of 2fe0a63); every
+       bench's first sense-mode read is at 260 ns.

@@ -467,3 +467,13 @@ an access device of 1 um against that pull-down still left 58 mV (signoff
 sim, hold at tt). The planted fault now ties the right pull-down's gate to
 VDD in both the drawing and the netlist, which leaves the cell one state and
 a write-port margin of -384 mV.
+
+Sense bench timing after the power-up wait
+------------------------------------------
+
+When the first read of every bench moved to 260 ns for the ladder's power-up
+wait, the sense bench's level switch and probe levels kept their old times, so
+the switch forced the bitline during the reads of 1 and 0 and 34 of 40
+samples at ss_cold gave no figure (a CI run of 87c5b41, stopped there). Both
+now follow the first edge; the nominal sample at ss_cold gives a margin of
+325 mV (signoff sim, sense at ss_cold).

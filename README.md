@@ -25,22 +25,24 @@ Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of commit 8878249 (`signoff run` on `signoff/column.toml`, SIGNOFF PASS, and on `signoff/esswin.toml`, SIGNOFF OPEN with the rows of `signoff/pending`; 41 minutes on 8 cores, over the 30 minutes aimed at). "Drawn" means the extracted column; the hysteresis, window, settle, hold and write figures are from the schematic comparator and bitcell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Figures come from one run of `.ci/run` on a clean clone of commit 2fe0a63, 45 minutes on 8 cores (`signoff run` on `signoff/column.toml`, SIGNOFF PASS; on `signoff/esswin.toml`, SIGNOFF FAIL, because the planted bitcell fault gave no value at two corners, a miss now listed in `signoff/pending`). Every bench simulates the extracted netlist of each drawn block it uses (bitcell, precharge, comparator and column); the control, decoders, write drivers and ladder are schematics. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Checkerboard and inverse, whole macro (function_typical, checkerboard) | 512 bits | 512 bits, drawn columns | every corner | met |
-| Read access (access_time) | at most 4.0 ns | 3.16 ns, drawn column | ss_cold | met |
-| Read energy (read_energy) | at most 4 pJ | 6.13 pJ, drawn columns | tt | unmet after three recorded attempts, pending |
-| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 218 mV, drawn column, 40 samples | ss_cold | met |
-| Hold margin, mean - 4 sigma | at least 150 mV | 357 mV, 40 samples | ff_hot at 1.08 V, 105 C | met |
-| Write margin, mean - 4 sigma | at least 100 mV | 202 mV, 40 samples | ss_cold | met |
-| Write-port margin (own row) | above 0 mV | 178 mV | fs_hot | met |
-| REF settling (own row) | at most 40 ns | 35.1 ns | ss_cold | met |
-| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 19.9 to 26.3 mV | every corner | met |
-| Window results (window) | 64 | 64, worst margin 26.9 mV | every corner | met |
-| Window results under mismatch (window_mismatch) | 64 in every sample | 64 in all 40 samples, worst margin 22.7 mV | ss_cold | met |
-| Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0 | 0 errors, match, 2 reads | clean, match, 2 reads, STROBE to Q 1.62 ns | tt, ss_cold, ff_hot | met |
+| Checkerboard and inverse, whole macro (function_typical, checkerboard) | 512 bits | 512 bits | every corner | met |
+| Read access (access_time) | at most 4.0 ns | 2.66 ns | ss_cold | met |
+| Read energy (read_energy) | at most 4 pJ | 4.68 pJ | tt | unmet, pending |
+| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 242 mV, 40 samples | ss_cold | met |
+| Hold margin, mean - 4 sigma | at least 150 mV | 358 mV, 40 samples | ff_hot at 1.08 V, 105 C | met |
+| Write margin, mean - 4 sigma | at least 100 mV | 221 mV, 40 samples | ss_cold | met |
+| Write-port margin (own row) | above 0 mV | 156 mV | fs_hot | met |
+| REF settling (own row) | at most 40 ns | 37.5 ns | ss_cold | met |
+| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 18.1 to 23.5 mV | every corner | met |
+| Residual kick (own row) | within 5 mV | 0.5 to 4.8 mV | every corner | met |
+| Window results (window) | 64 | 48 (decisions at VLO reach Q late) | ss_cold | unmet, pending; 64 at the other corners |
+| Window results under mismatch (window_mismatch) | 64 in every sample | 48 in every sample | ss_cold | unmet, pending |
+| REF at the window reads (own row) | within 3 mV | -8.2 mV | ff_hot | unmet, pending |
+| Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0, sample match | 0 errors, match, 2 reads, within 5% | clean, match, 2 reads, STROBE to Q 1.10 ns, -3.4% | tt, ss_cold, ff_hot | met |
 | Model agreement, vmin, sequencer | | | | not built, listed in `signoff/pending` |
 
 The crossings outside the locked corners (slow and hot at 1.08 V, fast and cold at 1.32 V, fs and hot at 1.32 V, and passives against the transistors) are in `doc/crossings.rst`, from `make crossings` on the tree of commit f198d97; every row met there.
