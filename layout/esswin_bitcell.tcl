@@ -1,25 +1,5 @@
 source layout/common.tcl
 
-# one generator device with its gate centred on x = gx and its channel centred on y = cy
-proc mos {name type w gx cy args} {
-    global mos_offset cell
-    set key "$type $w $args"
-    if {![info exists mos_offset($key)]} {
-        device probe $type $w 0.13 1 0 0 {*}$args
-        load [instance list celldef probe]
-        select top cell
-        lassign [box values] llx lly
-        findlabel D
-        set dy [lindex [box values] 1]
-        load $cell
-        select cell probe
-        delete
-        set mos_offset($key) [list $llx $lly $dy]
-    }
-    lassign $mos_offset($key) llx lly dy
-    device $name $type $w 0.13 1 [expr {$gx + $llx}] [expr {$cy - $dy + $lly}] {*}$args
-}
-
 # a substrate or well tie centred on y, contacts 0.16 um tall
 proc tie {diffusion contact x1 x2 y} {
     rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -50,19 +30,19 @@ set yp 2.715
 
 # read stack and left pull-down on one diffusion, joined at pitch 0.51 so that
 # neighbouring contacts coincide; the right pull-down on its own
-mos xra n 0.5 1.855 $yn
-mos xrd n 0.5 2.365 $yn botc 0
-mos xpdl n 0.5 2.875 $yn botc 0
-mos xpdr n 0.5 5.23 $yn botc 0
+fet xra n 0.5 0.13 1 1.855 $yn
+fet xrd n 0.5 0.13 1 2.365 $yn botc 0
+fet xpdl n 0.5 0.13 1 2.875 $yn botc 0
+fet xpdr n 0.5 0.13 1 5.23 $yn botc 0
 
 # access devices in a row of their own: a 0.3 um device sharing a contact with a
 # 0.5 um one leaves its gate 0.04 um from the wider diffusion (Gat.d)
-mos xaxl n 0.3 3.385 $ya
-mos xaxr n 0.3 4.72 $ya
+fet xaxl n 0.3 0.13 1 3.385 $ya
+fet xaxr n 0.3 0.13 1 4.72 $ya
 
 # pull-ups
-mos xpul p 0.15 2.875 $yp botc 0
-mos xpur p 0.15 5.23 $yp botc 0
+fet xpul p 0.15 0.13 1 2.875 $yp botc 0
+fet xpur p 0.15 0.13 1 5.23 $yp botc 0
 
 # gates: qb joins the read gate, the left pull-down and the left pull-up; q the right pair
 rect poly 2.30 1.71 2.43 2.005
