@@ -1,7 +1,7 @@
-"""Writes the input sources of the read, access and sense benches.
+"""Writes the input sources of the read, access, sense and REF-under-data benches.
 
-benches/read_vectors.sp, access_vectors.sp and sense_vectors.sp come from here and from
-the schedules in measure/pattern.py. Each input holds its cycle's value only
+benches/read_vectors.sp, access_vectors.sp, sense_vectors.sp and ref_data_vectors.sp
+come from here and from the schedules in measure/pattern.py. Each input holds its cycle's value only
 from 0.3 ns before to 0.3 ns after the rising edge. Outside that window the
 addresses and enables are inverted and so is the data of a write, so the
 latches' setup and hold are exercised on every cycle. In the read bench's
@@ -58,6 +58,22 @@ def access_levels():
     return pins
 
 
+def ref_data_levels():
+    pins = {}
+    for cycle in pattern.ref_data_cycles():
+        read_row = cycle["read"][0] if cycle["read"] else 0
+        write_row, word = cycle["write"] if cycle["write"] else (0, [0] * pattern.BITS)
+        re = int(cycle["read"] is not None)
+        we = int(cycle["write"] is not None)
+        pins.setdefault("RE", []).append((re, 1 - re))
+        pins.setdefault("WE", []).append((we, 1 - we))
+        address(pins, "RA", read_row, True)
+        address(pins, "WA", write_row, True)
+        for bit in range(pattern.BITS):
+            pins.setdefault(f"D{bit}", []).append((word[bit], 1 - word[bit]))
+    return pins
+
+
 def sense_levels():
     pins = {}
     for cycle in pattern.sense_cycles():
@@ -94,6 +110,7 @@ def main():
     write("read_vectors.sp", read_levels(), pattern.stop_ns())
     write("access_vectors.sp", access_levels(), pattern.access_stop_ns())
     write("sense_vectors.sp", sense_levels(), pattern.sense_stop_ns(), pattern.sense_edge_ns)
+    write("ref_data_vectors.sp", ref_data_levels(), pattern.ref_data_stop_ns(), pattern.ref_data_edge_ns)
 
 
 if __name__ == "__main__":

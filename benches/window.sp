@@ -24,8 +24,9 @@ VCLK clk 0 pwl(0 0 79.95n 0 80.05n {vdd} 82.45n {vdd} 82.55n 0 119.95n 0 120.05n
 * step during the supply ramp in 1 or 2 of 40 samples at ss_cold, with either
 * integration method
 BCLKB clkb 0 v=v(vdd)-v(clk)
-VRE re_in 0 pwl(0 0 75.3n 0 75.4n {vdd} 80.3n {vdd} 80.4n 0 115.3n 0 115.4n {vdd} 120.3n {vdd} 120.4n 0 155.3n 0 155.4n {vdd} 160.3n {vdd} 160.4n 0 195.3n 0 195.4n {vdd} 200.3n {vdd} 200.4n 0 295.3n 0 295.4n {vdd} 300.3n {vdd} 300.4n 0 335.3n 0 335.4n {vdd} 340.3n {vdd} 340.4n 0 375.3n 0 375.4n {vdd} 380.3n {vdd} 380.4n 0 415.3n 0 415.4n {vdd} 420.3n {vdd} 420.4n 0)
-XRE re_in re vdd 0 tb_drive
+* RE from an ideal source too: its bench driver stopped with too small a time
+* step at 2 ns, in the supply ramp, in one of 40 samples at ss_cold
+VRE re 0 pwl(0 0 75.3n 0 75.4n {vdd} 80.3n {vdd} 80.4n 0 115.3n 0 115.4n {vdd} 120.3n {vdd} 120.4n 0 155.3n 0 155.4n {vdd} 160.3n {vdd} 160.4n 0 195.3n 0 195.4n {vdd} 200.3n {vdd} 200.4n 0 295.3n 0 295.4n {vdd} 300.3n {vdd} 300.4n 0 335.3n 0 335.4n {vdd} 340.3n {vdd} 340.4n 0 375.3n 0 375.4n {vdd} 380.3n {vdd} 380.4n 0 415.3n 0 415.4n {vdd} 420.3n {vdd} 420.4n 0)
 VWE we_in 0 0
 XWE we_in we vdd 0 tb_drive
 VTM tm_in 0 pwl(0 0 3n {vdd})

@@ -477,3 +477,34 @@ the switch forced the bitline during the reads of 1 and 0 and 34 of 40
 samples at ss_cold gave no figure (a CI run of 87c5b41, stopped there). Both
 now follow the first edge; the nominal sample at ss_cold gives a margin of
 325 mV (signoff sim, sense at ss_cold).
+
+Slow decision latch at VLO at ss_cold
+-------------------------------------
+
+On the extracted comparator the window bench gave 48 of 64 at ss_cold: after
+a preset of 1, the reads 55 mV below VLO gave the right bit but Q fell 1.65 ns
+after STROBE, after the bench reads it at 1.5 ns (signoff sim, window at
+ss_cold, nominal sample). At VLO the input pair has little gate drive and x2
+falls slowly, so the set and rst inverters, with equal 0.3 um devices, rose
+0.45 ns after x2 crossed half the supply, and state fell 0.3 ns later through
+a 0.3 um pull-down. The inverters' pmos is now twice the nmos, so they trip
+earlier on the falling x node, and the latch's set and rst pull-downs are
+0.6 um. One comparator with its extracted wiring, deciding 55 mV below VLO at
+ss_cold, gives Q 1.29 ns after STROBE (1.57 before), and the window bench
+gives 64 of 64 at ss_cold (signoff sim, window at ss_cold, nominal sample).
+
+REF low at the window reads
+---------------------------
+
+REF sat 5.4 to 8.2 mV below its tap at the window reads. Two causes, found on
+the REF trace of the window bench at ss_cold: the test string's header and
+foot add 90 and 80 ohm to its ends, which left VHI 3.1 mV and VLO 1.7 mV low
+with no load; and each clock edge pulled REF a further 3.8 mV down, because
+the local pch wire, which falls as PCHB rises, ran on Metal3 0.3 um beside
+REF's Metal3 (0.59 fF a comparator, against 0.21 fF from PCHB, which rises).
+The string's end segments are now shorter by the header's and foot's
+resistance (taps within -0.4 to +1.2 mV of VDD/12 steps over the corners,
+operating point of the ladder alone), and pch crosses on Metal4 (0.28 fF to
+REF against 0.34 fF from PCHB). REF is then 0.10 to 0.12 mV below its tap at
+the eight window reads at ss_cold and 1.2 to 1.5 mV above it at ff_hot
+(signoff sim, window at each corner, nominal sample).

@@ -54,7 +54,7 @@ set comparator_pchb [expr {($low + $high) / 2.0}]
 lassign [label_of esswin_precharge PCHB] - low - high
 set precharge_pchb [expr {$comparator_top + ($low + $high) / 2.0}]
 load esswin_column
-set pchb_x 2.1
+set pchb_x 4.2
 rect metal4 [expr {$pchb_x - 0.1}] [expr {$comparator_pchb - 0.15}] [expr {$pchb_x + 0.1}] [expr {$precharge_pchb + 0.15}]
 via via3 $pchb_x $comparator_pchb
 via via3 $pchb_x $precharge_pchb

@@ -129,8 +129,8 @@ m1 0.655 [y 1.415] 2.005 [y 1.625]
 drop 2.385 [y 0] [y 1.23]
 drop 2.385 [y 2.37] [y 3.7]
 
-fet xsbna n 0.3 0.13 1 3.15 [y 1.15] botc 0
-fet xsbnb n 0.3 0.13 1 3.66 [y 1.15] botc 0
+fet xsbna n 0.6 0.13 1 3.15 [y 1.0] botc 0
+fet xsbnb n 0.6 0.13 1 3.66 [y 1.0] botc 0
 fet xsbnc n 0.8 0.13 1 4.68 [y 0.9] botc 0
 fet xsbpa p 0.8 0.13 1 3.15 [y 2.7] botc 0
 fet xsbpb p 0.8 0.13 1 3.66 [y 2.7] botc 0
@@ -140,8 +140,8 @@ flag 3.66 [y 1.3] 3.86 [y 1.52]
 poly 3.595 [y 1.52] 3.725 [y 2.3]
 flag 4.68 [y 1.3] 4.68 [y 1.52]
 m1 2.185 [y 1.415] 4.005 [y 1.625]
-drop 2.895 [y 0.805] [y 1.23]
-drop 3.915 [y 0.805] [y 1.23]
+drop 2.895 [y 0.77] [y 1.23]
+drop 3.915 [y 0.77] [y 1.23]
 drop 4.425 [y 0.57] [y 1.23]
 v1 2.895 [y 0.95]
 v1 3.915 [y 0.95]
@@ -157,16 +157,16 @@ drop 2.895 [y 3.03] [y 3.7]
 set yb 4.0
 fet xstpa p 0.8 0.13 1 3.15 [y 0.9] topc 0 botc 0
 fet xstpb p 0.8 0.13 1 3.66 [y 0.9] topc 0 botc 0
-fet xstna n 0.3 0.13 1 3.15 [y 2.45] botc 0
-fet xstnb n 0.3 0.13 1 3.66 [y 2.45] botc 0
+fet xstna n 0.6 0.13 1 3.15 [y 2.6] botc 0
+fet xstnb n 0.6 0.13 1 3.66 [y 2.6] botc 0
 fet xstnc n 0.8 0.13 1 4.68 [y 2.7] botc 0
 flag 3.15 [y 1.3] 2.95 [y 1.52] right
 poly 3.085 [y 1.52] 3.215 [y 2.3]
 flag 3.66 [y 2.3] 3.86 [y 2.08]
 poly 3.595 [y 1.3] 3.725 [y 2.08]
 flag 4.68 [y 2.3] 4.68 [y 2.08]
-drop 2.895 [y 2.37] [y 2.795]
-drop 3.915 [y 2.37] [y 2.795]
+drop 2.895 [y 2.37] [y 2.83]
+drop 3.915 [y 2.37] [y 2.83]
 drop 4.425 [y 2.37] [y 3.03]
 v1 2.895 [y 2.65]
 v1 3.915 [y 2.65]
@@ -279,19 +279,19 @@ drop 0.345 [y 0] [y 1.23]
 drop 0.345 [y 2.37] [y 3.7]
 drop 1.365 [y 2.37] [y 3.7]
 
-fet xsetp p 0.3 0.13 1 2.13 [y 1.15] topc 0 botc 0
+fet xsetp p 0.6 0.13 1 2.13 [y 1.0] topc 0 botc 0
 fet xsetn n 0.3 0.13 1 2.13 [y 2.45] botc 0
 flag 2.13 [y 1.3] 2.33 [y 1.52] up
 poly 2.065 [y 1.52] 2.195 [y 2.3]
-drop 1.875 [y 1.07] [y 2.53]
+drop 1.875 [y 0.77] [y 2.53]
 drop 2.385 [y 0] [y 1.23]
 drop 2.385 [y 2.37] [y 3.7]
 
-fet xrstp p 0.3 0.13 1 3.15 [y 1.15] topc 0 botc 0
+fet xrstp p 0.6 0.13 1 3.15 [y 1.0] topc 0 botc 0
 fet xrstn n 0.3 0.13 1 3.15 [y 2.45] botc 0
 flag 3.15 [y 1.3] 3.35 [y 1.52] up
 poly 3.085 [y 1.52] 3.215 [y 2.3]
-drop 2.895 [y 1.07] [y 2.53]
+drop 2.895 [y 0.77] [y 2.53]
 drop 3.405 [y 0] [y 1.23]
 drop 3.405 [y 2.37] [y 3.7]
 
@@ -665,13 +665,11 @@ v1 5.30 26.82 h
 # caps' VSS bar, to the VSS line and the trunk
 drop 1.41 29.28 29.675
 drop 2.29 29.28 29.675
-m1 1.255 29.465 4.05 29.675
+m1 1.255 29.465 5.18 29.675
 v1 2.45 29.57 h
-v1 3.9 29.57 h
-v2 3.9 29.57 h metal2
-v3 3.9 29.57 h metal3
-m4 3.755 29.42 4.045 30.0
-m4 3.8 29.8 5.25 30.0
+v1 4.98 29.57 v
+v2 4.98 29.57 v metal2
+v3 4.98 29.57 v metal3
 
 # ports: PCHB onto the switch pmos, pch onto the nmos, REF on both
 m3 0 26.95 6.0 27.15
@@ -685,8 +683,11 @@ m1 4.305 27.275 5.27 27.485
 v1 0.85 27.98 h
 m2 0.75 27.45 0.95 28.17
 v2 0.85 27.6 v
-m3 0.75 27.5 3.6 27.7
-v3 3.6 27.6 h
+# pch across on Metal4, 0.3 um under REF's Metal3 and a layer apart: on Metal3
+# beside REF it coupled 0.59 fF and pulled REF 3.8 mV down at every clock edge
+m3 0.75 27.5 1.4 27.7
+v3 1.25 27.6 h
+m4 1.105 27.5 3.7 27.7
 m3 0 28.0 6.0 28.2
 pin REF metal3 0 28.0 0.3 28.2
 v1 0.345 27.5
@@ -742,7 +743,8 @@ v1 4.37 12.92 h
 v2 4.37 12.92 h metal2
 m3 4.05 12.775 4.55 13.065
 v3 4.2 12.92 v
-m4 4.1 12.77 4.3 27.2
+# PCHB on to the top edge, where the column joins the precharge's
+m4 4.1 12.77 4.3 30.0
 
 # supplies: a trunk each on Metal4, a stack on every rail
 set top 30.0

@@ -105,3 +105,31 @@ def sense_edge_ns(cycle):
 
 def sense_stop_ns():
     return sense_edge_ns(len(sense_cycles())) + 1.0
+
+
+REF_DATA_FIRST_EDGE_NS = 260.0
+REF_DATA_READS = 8
+
+
+def ref_data_cycles():
+    """REF under data: row 0 is written all 0 and row 1 all 1, then the two are
+    read in turn, so that every column's decision and every Q bit flip together
+    in each read.
+
+    The first edge waits for the ladder to settle from the supply ramp, as the
+    sense bench's does.
+    """
+    zeros, ones = [0] * BITS, [1] * BITS
+    schedule = [{"write": (0, zeros), "read": None}, {"write": (1, ones), "read": None}]
+    for index in range(REF_DATA_READS):
+        row = index % 2
+        schedule.append({"write": None, "read": (row, ones if row else zeros)})
+    return schedule
+
+
+def ref_data_edge_ns(cycle):
+    return REF_DATA_FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def ref_data_stop_ns():
+    return ref_data_edge_ns(len(ref_data_cycles())) + 1.0

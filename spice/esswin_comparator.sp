@@ -68,11 +68,15 @@ xnor0nb hold0 state VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * output buffers
 * x1 and x2 each drive one inverter and nothing else, so their load does not
-* depend on the held decision (a latch gate on x1 moved the trip point by 2 to 6 mV)
+* depend on the held decision (a latch gate on x1 moved the trip point by 2 to 6 mV).
+* the pmos is twice the nmos, so the inverter trips while the falling x node is
+* still high: at VLO and ss_cold x falls slowly, and with equal devices set and
+* rst rose 0.45 ns after x crossed half the supply (0.34 ns now, one comparator
+* with its extracted wiring deciding 55 mV below VLO after a preset of 1)
 xsetn set x1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsetp set x1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xsetp set x1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xrstn rst x2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xrstp rst x2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xrstp rst x2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * preset decode, pset = PRESET and PVAL, pclr = PRESET and not PVAL
 xprbn presetb PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -91,16 +95,17 @@ xpclrnb pclr PVAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * decision latch, nor2 each side, with the preset as a third pull-down
 * a third series pull-up slowed Q by 0.3 ns at ss_cold. the preset device is twice
 * the width of the two-high pull-up stack it overrides, and only until the other
-* side turns that stack off
+* side turns that stack off. the set and rst pull-downs are 0.6 um: at 0.3 um
+* state fell 0.3 ns after rst at ss_cold with the drawn loads (0.18 ns now)
 xsbpa sb1 set VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 xsbpb statebar state sb1 VDD sg13_lv_pmos w=0.8u l=0.13u
-xsbna statebar set VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsbnb statebar state VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsbna statebar set VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xsbnb statebar state VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xsbnc statebar pset VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xstpa st1 rst VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 xstpb state statebar st1 VDD sg13_lv_pmos w=0.8u l=0.13u
-xstna state rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xstnb state statebar VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xstna state rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xstnb state statebar VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xstnc state pclr VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * q driver from state through a small inverter, so that no latch node carries

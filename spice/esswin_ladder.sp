@@ -21,7 +21,10 @@ XRS12 s11 VDD VSS rppd w=1u l=23u b=0
 * it has taps of its own and is cut at both ends, because a string cut at its
 * top alone pulls every shared tap toward VSS
 XMP_TESTHEAD thead tmb VDD VDD sg13_lv_pmos w=28u l=0.13u ng=14 $ 90 ohm at ss_cold
-XRT1 tfoot t1 VSS rppd w=2u l=12.12u b=0
+* the end segments are shorter by the foot's and the header's resistance, so the
+* taps sit on VDD/12 steps: at full length VHI lay 3.1 mV and VLO 1.7 mV low
+* at ss_cold. trimmed, the taps lie within -0.4 to +1.2 mV over the corners
+XRT1 tfoot t1 VSS rppd w=2u l=11.59u b=0
 XRT2 t1 t2 VSS rppd w=2u l=12.12u b=0
 XRT3 t2 t3 VSS rppd w=2u l=12.12u b=0
 XRT4 t3 t4 VSS rppd w=2u l=12.12u b=0
@@ -32,13 +35,14 @@ XRT8 t7 vlo VSS rppd w=2u l=12.12u b=0
 XRT9 vlo t9 VSS rppd w=2u l=12.12u b=0
 XRT10 t9 vhi VSS rppd w=2u l=12.12u b=0
 XRT11 vhi t11 VSS rppd w=2u l=12.12u b=0
-XRT12 t11 thead VSS rppd w=2u l=12.12u b=0
+XRT12 t11 thead VSS rppd w=2u l=11.51u b=0
 XMN_TESTFOOT tfoot tmbuf VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5 $ 80 ohm at ss_cold
 
 * steering string for the hysteresis hold gates, switched as the test string
 * their preset charge lands here instead of on REF; its error sets h only
 XMP_STEERHEAD rhead tmb VDD VDD sg13_lv_pmos w=28u l=0.13u ng=14
-XRR1 rfoot r1 VSS rppd w=2u l=12.12u b=0
+* end segments trimmed as in the test string
+XRR1 rfoot r1 VSS rppd w=2u l=11.59u b=0
 XRR2 r1 r2 VSS rppd w=2u l=12.12u b=0
 XRR3 r2 r3 VSS rppd w=2u l=12.12u b=0
 XRR4 r3 r4 VSS rppd w=2u l=12.12u b=0
@@ -49,7 +53,7 @@ XRR8 r7 rlo VSS rppd w=2u l=12.12u b=0
 XRR9 rlo r9 VSS rppd w=2u l=12.12u b=0
 XRR10 r9 rhi VSS rppd w=2u l=12.12u b=0
 XRR11 rhi r11 VSS rppd w=2u l=12.12u b=0
-XRR12 r11 rhead VSS rppd w=2u l=12.12u b=0
+XRR12 r11 rhead VSS rppd w=2u l=11.51u b=0
 XMN_STEERFOOT rfoot tmbuf VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5
 
 * select decode
