@@ -87,11 +87,11 @@ CWIDLE widle 0 30f
 CWPH wph 0 30f
 CREF ref 0 20f
 
-* 13 more drawn columns and 26 more latches load the control's nets. each
-* extracted column carries about 17 fF of wiring and 5 fF of gates on PCHB, and
-* 20 fF of wiring and 11 fF of gates on STROBE
-CPCHBX pchb 0 290f
-CSTROBEX strobe 0 400f
+* 13 more drawn columns and 26 more latches load the control's nets. one
+* extracted column takes 12.4 fF on PCHB and 13.2 fF on STROBE (charge into
+* each pin on a full swing at tt)
+CPCHBX pchb 0 161f
+CSTROBEX strobe 0 172f
 CLATCHX latch 0 50f
 
 * the other 13 write drivers' pull-down gates on WPH

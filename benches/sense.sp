@@ -116,8 +116,11 @@ CRWL12 rwl12 0 8f
 CRWL13 rwl13 0 8f
 CRWL14 rwl14 0 8f
 CRWL15 rwl15 0 8f
-CPCHB pchb 0 70f
-CSTROBE strobe 0 110f
+* the other 15 columns on PCHB and STROBE: one extracted column takes 12.4 and
+* 13.2 fF (charge into each pin on a full swing at tt, 12.3 and 12.5 fF at
+* ss_cold), and 30 fF of wire joins the blocks, as in the whole macro
+CPCHB pchb 0 216f
+CSTROBE strobe 0 228f
 CLATCH latch 0 90f
 CREF ref 0 20f
 CQ q 0 15f

@@ -508,3 +508,30 @@ operating point of the ladder alone), and pch crosses on Metal4 (0.28 fF to
 REF against 0.34 fF from PCHB). REF is then 0.10 to 0.12 mV below its tap at
 the eight window reads at ss_cold and 1.2 to 1.5 mV above it at ff_hot
 (signoff sim, window at each corner, nominal sample).
+
+Read energy: control drivers and write-side latches
+---------------------------------------------------
+
+Two attempts at the read energy on the compact column were measured and not
+kept (signoff sim, read at tt, on the tree of commit f0314bd with the change
+applied; 4.717 pJ without it). Halving the rising drivers of PCHB and STROBE
+to the compact column's 0.22 pF gave 4.670 pJ, but the slower STROBE edge
+moved the sense trip point 84 mV toward the read-1 level and cut the nominal
+sense margin at ss_cold from 322.5 to 238.7 mV (signoff sim, sense at
+ss_cold). Opening the write decoder's and write drivers' latches only while
+the WE pin is high gave 4.543 pJ at tt, with every bit read, but at ss_cold
+the latches opened too late before the edge to take the data: 264 of 512
+bits (signoff sim, read at ss_cold).
+
+Sense and access benches with the first drawing's loads
+-------------------------------------------------------
+
+The sense bench loaded PCHB and STROBE with 70 and 110 fF for the other 15
+columns, and the access bench with 290 and 400 fF for 13 more, figures left
+from the first drawing. One extracted compact column takes 12.4 fF on PCHB and
+13.2 fF on STROBE (charge into each pin on a full swing at tt), so the sense
+bench drove STROBE faster than the macro does, and its trip point depends on
+that edge (the halved STROBE driver above moved it 84 mV). With 216 and 228 fF
+the sense margin at ss_cold over 40 samples is 208.0 mV at mean - 3 sigma
+(242.0 mV before), and every sample gives a figure; the access bench gives
+2.35 ns at ss_cold (signoff sim, sense and access at ss_cold).
