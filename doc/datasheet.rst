@@ -14,7 +14,7 @@ simulates each drawn block it uses from its netlist as extracted by Magic with
 wiring capacitance; the control, decoders, write drivers and ladder are
 simulated from their schematics, with estimated wire loads on the control
 nets. The run that made each figure is named beside it; "the CI run" is one
-run of ``.ci/run`` on a clean clone of commit 2fe0a63, whose circuits and
+run of ``.ci/run`` on a clean clone of commit 112b29d, whose circuits and
 benches this text describes.
 
 Ports
@@ -71,7 +71,9 @@ wordline at every corner. A stored 0 pulls the bitline down through the
 cell's read stack, and a stored 1 leaves it high. STROBE rises a fixed delay
 after the read replica rises, through two loaded stages, and the
 comparator's x1 and x2 each drive one inverter, whose outputs set a NOR latch
-that holds the decision and drives Q. The sense
+that holds the decision and drives Q. The inverters' pmos is twice their nmos,
+so they switch early on the falling x node, which falls slowly at VLO and
+ss_cold. The sense
 reference is 9/12 of VDD, so the read-1 side has VDD/4 of room.
 
 Each comparator samples REF onto its own capacitor while the precharge is on
@@ -80,7 +82,7 @@ bitline and the sampled reference. The capacitor (a junction device and a
 trim gate) is set 0.5 fF under the 21 fF that the drawn column puts on RBL
 outside the comparator, because the drawn RBL couples more to the latch's
 internal nodes than the sampled reference does; the column capacitance bench
-finds it within -3.4% of the bitline at tt, ss_cold and ff_hot (CI run). A
+finds it within -0.7 to -3.2% of the bitline at tt, ss_cold and ff_hot (CI run). A
 PMOS holds the latch's tail node at VDD before STROBE, so the falling bitline
 does not drag the sampled reference.
 
@@ -116,32 +118,36 @@ at most once, 0.3 ns after the edge, and every Q bit toggles.
      - Energy per read (pJ, limit 4 at tt)
    * - tt
      - 512
-     - 1.53
-     - 4.68
+     - 1.46
+     - 4.72
    * - ss_cold
      - 512
-     - 2.47
-     - 3.66
+     - 2.31
+     - 3.68
    * - ff_hot
      - 512
-     - 1.10
-     - 6.10
+     - 1.05
+     - 6.18
    * - sf_cold
      - 512
-     - 1.89
-     - 3.72
+     - 1.78
+     - 3.74
    * - fs_hot
      - 512
-     - 1.96
-     - 3.79
+     - 1.85
+     - 3.82
 
 The read energy misses its limit on the compact drawn columns and stands in
-``signoff/pending``; the row-and-track drawing took 6.13 pJ. The read bench
-feeds every block from its own supply (``esswin_blocks``, the macro's own
-netlist with the supply pins apart), so the split below is from the same CI
-run at tt and adds up to the drawn figure. The control's share holds the PCHB
-and STROBE wiring of the drawn columns that it drives; the columns' share
-holds the comparators, cells and precharge with their own wiring.
+``signoff/pending`` with three recorded attempts (the compact column itself,
+4.68 pJ; PCHB and STROBE drivers halved, 4.67 pJ but 84 mV less sense margin
+at ss_cold; write-side latches opened only before a write, 4.54 pJ but writes
+failed at ss_cold; doc/failures.rst). The row-and-track drawing took 6.13 pJ
+and the schematic macro takes 3.93 pJ. The read bench feeds every block from
+its own supply (``esswin_blocks``, the macro's own netlist with the supply pins
+apart), so the split below is from the same CI run at tt and adds up to the
+drawn figure. The control's share holds the PCHB and STROBE wiring of the
+drawn columns that it drives; the columns' share holds the comparators, cells
+and precharge with their own wiring.
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +155,9 @@ holds the comparators, cells and precharge with their own wiring.
    * - Block (drawn columns, tt)
      - Energy per read (pJ)
    * - 16 columns (comparators, cells, precharge)
-     - 2.69
+     - 2.73
    * - control (clock, latches, phases, replicas, precharge enable, strobe)
-     - 1.50
+     - 1.48
    * - ladder (string current)
      - 0.10
    * - read decoder
@@ -161,12 +167,14 @@ holds the comparators, cells and precharge with their own wiring.
    * - write decoder
      - 0.01
    * - macro
-     - 4.68
+     - 4.72
 
 Access bench: the drawn column between two drawn neighbours reading the
 opposite data, the other 13 columns as wordline loads and as their extracted
-loads on PCHB and STROBE, the other write drivers' gates on WPH, row 15 after
-row 0 and back, and a write of opposite data to row 3 in the same cycle.
+loads on PCHB and STROBE (12.4 and 13.2 fF a column, the charge into one
+extracted column's pins on a full swing at tt), the other write drivers' gates
+on WPH, row 15 after row 0 and back, and a write of opposite data to row 3 in
+the same cycle.
 
 .. list-table::
    :header-rows: 1
@@ -174,43 +182,50 @@ row 0 and back, and a write of opposite data to row 3 in the same cycle.
    * - Corner
      - Access, CLK to Q (ns, limit 4.0)
    * - tt
-     - 1.63
+     - 1.43
    * - ss_cold
-     - 2.66
+     - 2.35
    * - ff_hot
-     - 1.16
+     - 1.04
    * - sf_cold
-     - 2.01
+     - 1.80
    * - fs_hot
-     - 2.10
+     - 1.86
 
 Drawn column alone (``signoff run signoff/column.toml``, in the CI run): DRC
 with no error in the kit's deck, LVS match and capacitance extraction for the
 bitcell, the precharge, the comparator and the column; a read of 1 and of 0 on
-the extracted column at tt, ss_cold and ff_hot, with STROBE to Q 0.45 to
-1.10 ns (worst at ss_cold, own limit 2.75 ns, the 4.0 ns access less the
-1.25 ns from CLK to STROBE). The sampled reference matches the extracted
-bitline outside the comparator within -3.4% over the three corners. The column
-is 508 um2 (16 bitcells of 6.0 by 3.13 um, the precharge and the comparator,
-all at a 6.0 um pitch). The comparator is 185 um2 with 79 fF of wiring: its
-logic rows at the bottom, then the latch with its resets, the hold devices,
-the input pair common-centroid with the RBL devices at its ends, and the
-sampling switch and capacitor at the top, where REF and RBL enter.
+the extracted column at tt, ss_cold and ff_hot, with STROBE to Q 0.39 to
+0.94 ns (worst at ss_cold, own limit 2.75 ns, the 4.0 ns access less the
+1.25 ns from CLK to STROBE; 0.8 ns is aimed at). The sampled reference matches
+the extracted bitline outside the comparator within -0.7 to -3.2% over the
+three corners. The column is 508 um2 (16 bitcells of 6.0 by 3.13 um, the
+precharge and the comparator, all at a 6.0 um pitch) with 183 fF of wiring.
+The comparator is 185 um2 with 79 fF of wiring: its logic rows at the bottom,
+then the latch with its resets, the hold devices, the input pair
+common-centroid with the RBL devices at its ends, and the sampling switch and
+capacitor at the top, where REF and RBL enter. The configuration prints each
+comparator net's wiring from the extraction: d1 6.9, d2 7.3, common 6.1, x1
+3.9, x2 3.9, set 4.4, rst 3.8, STROBE 3.5, PCHB 6.4, pch 4.9, qb 0.9 and Q
+1.1 fF on the nets that switch in every read (1.5 fF aimed at), and up to
+6.0 fF (hold1) on the others (4 fF aimed at); both aims are missed and stand
+in ``signoff/pending``.
 
 Sense bench: the drawn column with the decoder, the control and the ladder,
-from a supply ramp, with the cells written through the write port. Rows 0 (1)
-and 1 (0) are read, then row 0 is read twelve times with its bitline held at a
-level from the end of the previous read until 0.15 ns before STROBE, first in
-16 mV steps from 100 mV below VSENSE to 76 mV above it, then in 2 mV steps
-across the trip point, so that the comparator decides on a floating bitline
-with its own kick. The fine sweep's source is lowered by the release error
-that the coarse sweep measured near the trip point. Levels are read 0.1 ns
-before STROBE, and each read is judged against the trip point of its own
-sample. Over 40 samples at ss_cold the margin (the worse of the two sides) is
-296.6 mV mean with 18.2 mV sigma, so mean - 3 sigma is 242.0 mV against a limit
-of 60 mV, and every sample gave a figure. In this bench the keeper lifts the
-floating bitline while the decision takes over a nanosecond at ss_cold, so
-the trip point lies well below the sampled reference.
+from a supply ramp, with the cells written through the write port, and the
+other 15 columns' loads on PCHB and STROBE (12.4 and 13.2 fF a column, and
+30 fF of wire). Rows 0 (1) and 1 (0) are read, then row 0 is read twelve times
+with its bitline held at a level from the end of the previous read until
+0.15 ns before STROBE, first in 16 mV steps from 100 mV below VSENSE to 76 mV
+above it, then in 2 mV steps across the trip point, so that the comparator
+decides on a floating bitline with its own kick. The fine sweep's source is
+lowered by the release error that the coarse sweep measured near the trip
+point. Levels are read 0.1 ns before STROBE, and each read is judged against
+the trip point of its own sample. Over 40 samples at ss_cold the margin (the
+worse of the two sides, always the read-1 side) is 245.8 mV mean with
+12.6 mV sigma, so mean - 3 sigma is 208.0 mV against a limit of 60 mV, and
+every sample gave a figure. The trip point depends on STROBE's edge: with the
+first drawing's lighter loads the bench gave 242.0 mV (doc/failures.rst).
 
 Hold and write benches: butterfly of the extracted bitcell with its storage
 nodes forced from the bench, and the highest WBL level that flips the cell.
@@ -223,30 +238,33 @@ nodes forced from the bench, and the highest WBL level that flips the cell.
      - Hold sigma (mV)
      - Hold mean - 4 sigma (mV, limit 150)
    * - tt
-     - 408.4
-     - 12.2
-     - 359.6
+     - 406.7
+     - 5.8
+     - 383.4
    * - ss_cold
-     - 431.3
-     - 9.3
-     - 394.0
+     - 430.1
+     - 5.8
+     - 407.1
    * - ff_hot
-     - 384.5
-     - 12.2
-     - 335.8
+     - 382.8
+     - 6.0
+     - 358.8
    * - sf_cold
-     - 417.0
-     - 9.1
-     - 380.5
+     - 415.8
+     - 5.5
+     - 394.0
    * - fs_hot
-     - 389.4
+     - 389.2
      - 6.2
-     - 364.7
+     - 364.3
 
-The write margin at ss_cold is 281.8 mV mean and 15.1 mV sigma, 221.5 mV at
+The goal that binds the hold margin, mean - 4 sigma at the worst corner, is
+357.9 mV as signoff computes it (ff_hot).
+The write margin at ss_cold is 281.8 mV mean and 15.3 mV sigma, 220.7 mV at
 mean - 4 sigma against a limit of 100 mV. The write-port margin, with the write
-wordline and both write bitlines high, is 156 mV or more over the five
-corners and 40 samples, worst at fs_hot (own limit above 0).
+wordline and both write bitlines high, is 178.3 mV or more at the five corners
+(worst at fs_hot, own limit above 0), and 156 mV or more over the 40 samples
+at 1.08 V and 105 C at each corner.
 
 Hysteresis bench: the extracted comparator on a bitline of 16 read ports, the
 precharge and keeper and wire, 21.0 fF in all like the drawn column's bitline
@@ -266,55 +284,66 @@ point; at ss_cold it is over the 0.6 ns aimed at (design review, FR-6).
      - Residual kick (mV)
      - Decision at 2 mV (ns)
    * - tt
-     - 18.1 / 19.9
-     - -1.22 / -1.21
-     - 1.1 to 3.1
+     - 20.1 / 19.9
+     - -1.31 / -1.30
+     - 1.3 to 3.4
      - 0.54
    * - ss_cold
-     - 19.8 / 23.5
-     - 1.50 / -0.38
-     - 1.7 to 2.9
+     - 19.8 / 21.9
+     - 1.46 / 0.36
+     - 1.9 to 4.1
      - 0.92
    * - ff_hot
-     - 20.1 / 22.2
-     - -3.59 / -3.09
-     - 0.5 to 2.9
-     - 0.45
+     - 20.1 / 20.2
+     - -3.24 / -2.73
+     - 0.5 to 3.0
+     - 0.47
    * - sf_cold
-     - 18.1 / 21.5
-     - 0.50 / 0.52
-     - 1.0 to 3.9
+     - 18.1 / 19.3
+     - 0.42 / 0.45
+     - 1.2 to 4.2
      - 0.69
    * - fs_hot
-     - 19.8 / 19.9
-     - -3.43 / -3.75
+     - 17.9 / 19.8
+     - -2.94 / -3.33
      - 2.7 to 4.8
-     - 0.72
+     - 0.73
 
 Window bench: 16 extracted comparators on bitline loads matched to the drawn
 column's bitline, the ladder and the control, four groups of four columns at
 50 mV inside and outside VHI and VLO, each read 30 ns after its preset and
-judged from Q 1.5 ns after STROBE. tt, ff_hot, sf_cold and fs_hot give 64
-correct results of 64, with worst margins of 25.3 mV (ff_hot) to 28.8 mV
-(fs_hot) and every level within 2.2 mV of its target. At ss_cold the 16 reads
-46 mV below VLO after a preset of 1 reach the right bit 1.5 to 3 ns after
-STROBE, after the bench reads Q, so the nominal run gives 48 of 64 and the
-window rows stand in ``signoff/pending`` (design review, FR-13). REF sits 5.4
-to 8.2 mV below its tap at the window reads over the five corners, over the
-3 mV row: the sixteen sampling capacitors take back from REF the charge of
-each decision's kick.
+judged from Q 1.5 ns after STROBE. Every corner gives 64 correct results of 64,
+with worst margins of 24.3 mV (ff_hot) to 27.4 mV (sf_cold) and every level
+within 2.2 mV of its target, and so does every one of the 40 mismatch samples
+at ss_cold. REF lies -0.12 to +1.87 mV from its tap at the window reads over
+the five corners (worst at ff_hot) and -1.25 to +1.39 mV over the 40 samples
+(own limit 3 mV). At VLO and ss_cold the input pair has little gate drive and
+the decision is slowest: one extracted comparator deciding 55 mV below VLO
+after a preset of 1 gives Q 1.29 ns after STROBE, inside the bench's 1.5 ns
+(an ngspice run of the extracted comparator alone with ideal STROBE and
+references, not one of the project's benches).
 
 Settle bench: the ladder, the mux and the decoupling with 16 extracted
 comparators sampling REF every cycle, REFSEL stepped down to VLO for 100 ns
 and back to VHI for 60 ns in test mode. REF settles within 1 mV of a new tap
-in 30.5 to 37.5 ns over the five corners, worst at ss_cold (own limit 40 ns;
-the sequencer waits 60 ns). The ladder draws 117 to 170 uA in test mode.
+in 30.6 to 38.1 ns over the five corners, worst at ss_cold (own limit 40 ns;
+the sequencer waits 60 ns). The ladder draws 118 to 171 uA in test mode. The
+test and steering strings' end segments are shorter by the resistance of
+their header and foot switches, so the taps sit on VDD/12 steps: at full
+length VHI lay 3.1 mV low at ss_cold.
 
-After power-up, REF reaches 1 mV of VSENSE in 160 to 234 ns (worst at
-ss_cold); after TM falls from VHI it takes 29 to 57 ns and after TM falls from
-VLO 63 to 67 ns. The first sense-mode read must wait that long, because the
+After power-up, REF reaches 1 mV of VSENSE in 159 to 233 ns (worst at
+ss_cold); after TM falls from VHI it takes 42 to 59 ns and after TM falls from
+VLO 57 to 61 ns. The first sense-mode read must wait that long, because the
 sense string is high in resistance; every bench makes its first sense-mode
 read 260 ns after power-up.
+
+REF under data: the whole macro with row 0 written all 0 and row 1 all 1,
+then read in turn eight times, so that every comparator's decision and every
+Q bit flips in each read. REF lies 0.32 to 0.87 mV above the sense tap at the
+strobes at ss_cold and 1.15 to 1.84 mV above it at ff_hot (own limit 3 mV, the
+two corners at the ends of the ladder's resistance and the comparators'
+speed).
 
 The corner crossings outside CI are in the document Corner crossings, from
 ``make crossings`` on the tree of commit f198d97; every row met there.
@@ -328,47 +357,66 @@ No ``.noise`` estimate of the comparator's input noise has been run yet.
 CPU time
 --------
 
-Times are the wall time of one run while 8 runs share the 8 cores, in the CI
-run, which took 41 minutes in all (2457 s; the aim is 30). The spec check alone
-took 2380 s for 18505 s of runs. Runs alone on the machine are about a third
-faster (the sense bench 101 s a sample against 133 to 170 s here), so the runs
-contend for more than the cores.
+Times are the wall time of each run while 8 runs share the 8 cores, in the CI
+run (from the times of each run's command file and log), which took 45 minutes in all (2677 s of wall time and 319 CPU-minutes;
+the plan's limit is 40 and the aim 30). The spec check of
+``signoff/esswin.toml`` alone took 2538 s for 313 minutes of runs; runs alone
+on the machine are faster, so the runs contend for more than the cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Time of one run
+     - Longest run (s)
+     - All its runs (minutes)
      - Runs
    * - read
-     - 895 to 1080 s
+     - 873
+     - 68.2
      - 5
    * - access
-     - 122 to 158 s
+     - 142
+     - 10.7
      - 5
    * - sense
-     - 133 to 170 s
+     - 177
+     - 106.9
      - 40
    * - hysteresis
-     - 331 to 359 s
+     - 328
+     - 26.1
      - 5
    * - window
-     - 74 to 99 s
+     - 101
+     - 65.8
      - 45
    * - settle
-     - 157 to 186 s
+     - 248
+     - 20.0
      - 5
+   * - REF under data
+     - 392
+     - 12.9
+     - 2
    * - hold
-     - 1 to 2 s
+     - 1
+     - 2.2
      - 205
    * - write
-     - about 1 s
+     - under 1
+     - 0.3
      - 40
+   * - column (column.toml)
+     - 113
+     - 5.1
+     - 3
 
 Not yet built
 -------------
 
 The real-number model and the vmin figure, the sequencer with its bench and
 flow, and the planted faults in the hysteresis and in the logic are not built.
-They stand in ``signoff/pending`` with their reasons, beside the read energy.
-The datasheet's plots and the noise estimate are not made yet either.
+They stand in ``signoff/pending`` with their reasons, beside the read energy,
+the comparator's wiring aims, the STROBE-to-Q aim, the CI time and the planted
+write-port fault, which gives no value at ff_hot and fs_hot. The datasheet's
+plots and the noise estimate are not made yet either.

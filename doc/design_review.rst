@@ -72,9 +72,9 @@ schematic, or the CI run of ``signoff run``.
      - The planned runs overrun a 30-minute CI.
      - Short read bench, window in two short phases, settle in its own bench.
      - CPU time of every bench is kept in the datasheet. Result: the CI run
-       of 8878249 took 41 minutes on 8 cores, over the 30; the read bench
-       (about 1000 s a corner) and the 40 sense and window samples take most
-       of it. Open.
+       of 112b29d took 45 minutes on 8 cores (319 CPU-minutes), over the 30;
+       the 40 sense samples, the five read runs and the 45 window runs take
+       most of it. Open.
    * - DR-8
      - medium
      - The ladder's tap impedance and the mux at VLO make REF settle slowly,
@@ -186,26 +186,30 @@ schematic, or the CI run of ``signoff run``.
        wiring.
      - Compact column drawn by hand; high-resistance sense string with the
        test string switched at both ends; tail and reset resized.
-     - Read bench at tt on the compact drawn column: 4.68 pJ (columns 2.69,
-       control 1.50, read decoder 0.33, ladder 0.10; CI run of 2fe0a63).
-       Open, in signoff/pending.
+     - Read bench at tt on the compact drawn column: 4.72 pJ (columns 2.73,
+       control 1.48, read decoder 0.33, ladder 0.10; CI run of 112b29d).
+       Three attempts on the compact column recorded (4.68, 4.67 and
+       4.54 pJ; the last two not kept, doc/failures.rst). Open, in
+       signoff/pending.
    * - FR-12
      - high
      - The hysteresis and window benches simulated the schematic comparator;
        the steering charged its hold gates from REF.
      - Every drawn leaf has its layout key; the hold gates swing to REFS.
-     - Hysteresis on the extracted comparator: 18.1 to 23.5 mV at five
-       corners; window 64 of 64 at four corners and 48 at ss_cold, where the
-       decisions at VLO reach Q after the bench reads it (FR-13), and 48 in
-       every sample of window_mismatch; REF 5.4 to 8.2 mV below its tap at
-       the window reads, over the 3 mV row (CI run of 2fe0a63). Open.
+     - Hysteresis on the extracted comparator: 17.9 to 21.9 mV at five
+       corners; window 64 of 64 at every corner and in each of 40 samples at
+       ss_cold; REF -0.12 to +1.87 mV from its tap at the window reads (CI
+       run of 112b29d), after the test string's ends were trimmed and pch
+       moved off REF (doc/failures.rst). Met.
    * - FR-13
      - medium
      - STROBE to Q 1.62 ns at ss_cold on the drawn column.
      - Short latch wiring in the compact comparator.
-     - column_strobe_to_q: 0.45 to 1.10 ns, worst at ss_cold (CI run of
-       2fe0a63), over the 0.8 ns aim; the window bench's reads at VLO at
-       ss_cold reach Q 1.5 to 3 ns after STROBE. Open.
+     - Set and rst inverters with a pmos twice the nmos, and the decision
+       latch's pull-downs at 0.6 um. column_strobe_to_q: 0.39 to 0.94 ns,
+       worst at ss_cold (CI run of 112b29d), over the 0.8 ns aim (open, in
+       signoff/pending); the window bench's reads at VLO at ss_cold now reach
+       Q before it reads them (64 of 64).
    * - FR-14
      - high
      - The layout script was a row placer and track router.
@@ -218,42 +222,48 @@ schematic, or the CI run of ``signoff run``.
      - medium
      - REF coupled to switching nets inside the comparator.
      - REF runs at the cell's top beside the sampling switch.
-     - REF couples 0.53 fF to pch and 0.21 fF to the sampled reference on
-       the extraction; the solid-word read run is not built. Open.
+     - REF couples 0.34 fF to PCHB and 0.28 fF to pch (opposite edges) and
+       0.22 fF to the sampled reference on the extraction. The REF-under-data
+       bench reads words flipping between all 0 and all 1: REF 0.32 to
+       1.84 mV above the sense tap at every strobe, ss_cold and ff_hot (own
+       row within 3 mV, CI run of 112b29d). Met; the 0.2 fF aim is not.
    * - FR-16
      - low
      - The read-1 bitline drops about 280 mV when STROBE rises.
      - None needed; kick_mv stays printed.
-     - Hysteresis bench prints kick_mv: 0.5 to 3.1 mV at tt, ss_cold and
-       ff_hot (signoff sim, hysteresis).
+     - Hysteresis bench prints kick_mv: 0.5 to 4.8 mV at five corners (CI
+       run of 112b29d).
    * - CR-1
      - high
      - A test string cut only at its top drags every tap toward VSS.
      - Test and steering strings switched by TM at both ends.
-     - Settle 30.5 to 37.5 ns at five corners; read and sense rows met
-       (CI run of 2fe0a63).
+     - Settle 30.6 to 38.1 ns at five corners; read and sense rows met
+       (CI run of 112b29d).
    * - CR-2
      - high
      - At 4 fF a switching net, comparator wiring costs about 0.9 pJ.
      - 1.5 fF or less on each net that switches every read.
-     - Extraction: 3.7 to 7.3 fF on those nets. Open, in signoff/pending.
+     - signoff/column.toml prints each net's wiring from the extraction,
+       with stretch rows for both aims: 0.9 to 7.3 fF on those nets (d1, d2
+       and common 6.1 to 7.3 fF), 6.0 fF the most on the others (CI run of
+       112b29d). Open, in signoff/pending.
    * - CR-3
      - high
      - On a compact bitline each fF of mismatch weighs more in the kick.
      - Sampling capacitor of junction and gate matched on the extraction.
-     - sample_match within -3.4% at three corners; kick row met, 0.5 to
-       4.8 mV at five corners (CI run of 2fe0a63).
+     - sample_match within -0.7 to -3.2% at three corners; kick row met,
+       0.5 to 4.8 mV at five corners (CI run of 112b29d).
    * - CR-4
      - high
      - Hold gates swung to VDD cannot keep hysteresis in 15 to 50 mV.
      - The hold gates swing to REFS.
-     - Hysteresis 18.1 to 23.5 mV at five corners on the extracted
-       comparator (CI run of 2fe0a63).
+     - Hysteresis 17.9 to 21.9 mV at five corners on the extracted
+       comparator (CI run of 112b29d).
    * - CR-5
      - medium
      - The sense string's 20 ns time constant needs a wait after power-up and
        after TM falls.
      - Settle bench prints both waits; every bench reads after them.
-     - 160 to 234 ns after power-up, 29 to 57 ns and 63 to 67 ns after TM
-       falls from VHI and VLO over five corners (CI run of 2fe0a63); every
+     - 159 to 233 ns after power-up, 42 to 59 ns and 57 to 61 ns after TM
+       falls from VHI and VLO over five corners (CI run of 112b29d); every
        bench's first sense-mode read is at 260 ns.

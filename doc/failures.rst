@@ -490,7 +490,9 @@ falls slowly, so the set and rst inverters, with equal 0.3 um devices, rose
 a 0.3 um pull-down. The inverters' pmos is now twice the nmos, so they trip
 earlier on the falling x node, and the latch's set and rst pull-downs are
 0.6 um. One comparator with its extracted wiring, deciding 55 mV below VLO at
-ss_cold, gives Q 1.29 ns after STROBE (1.57 before), and the window bench
+ss_cold, gives Q 1.29 ns after STROBE (1.57 before; an ngspice run of the
+extracted comparator alone with ideal STROBE and references, not one of the
+project's benches), and the window bench
 gives 64 of 64 at ss_cold (signoff sim, window at ss_cold, nominal sample).
 
 REF low at the window reads

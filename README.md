@@ -19,37 +19,40 @@ Esswin is a 16-word by 16-bit register-file macro for a small processor core, bu
         esswin_ladder (VHI, VSENSE, VLO, reference mux) <-- TM, REFSEL
 ```
 
-Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit's devices in ngspice. The read column is drawn in Magic from the kit's device generators: the bitcell, the precharge and the comparator each by their own script in `layout/`, placed by hand at a 6.0 um pitch and abutted into the column by `layout/esswin_column.tcl` (bitcell 18.8 um2 at its pitch, comparator 185 um2, column 508 um2). Every bench simulates the extracted netlist of each drawn block it uses. The datasheet is `doc/datasheet.rst`.
+Every block is a hand-written SPICE subcircuit in `spice/`, simulated on the kit's devices in ngspice. The read column is drawn in Magic from the kit's device generators: the bitcell, the precharge and the comparator each by their own script in `layout/`, placed by hand at a 6.0 um pitch and abutted into the column by `layout/esswin_column.tcl` (bitcell 18.8 um2 at its pitch, comparator 185 um2 with 79 fF of wiring, column 508 um2). Every bench simulates the extracted netlist of each drawn block it uses. The datasheet is `doc/datasheet.rst`.
 
 ![Drawn read column](doc/column_layout.png)
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of commit 2fe0a63, 45 minutes on 8 cores (`signoff run` on `signoff/column.toml`, SIGNOFF PASS; on `signoff/esswin.toml`, SIGNOFF FAIL, because the planted bitcell fault gave no value at two corners, a miss now listed in `signoff/pending`). Every bench simulates the extracted netlist of each drawn block it uses (bitcell, precharge, comparator and column); the control, decoders, write drivers and ladder are schematics. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Figures come from one run of `.ci/run` on a clean clone of commit 112b29d, 45 minutes on 8 cores (`signoff run` on `signoff/column.toml`, SIGNOFF PASS; on `signoff/esswin.toml`, SIGNOFF OPEN: every row or fault that failed is listed in `signoff/pending`). Every bench simulates the extracted netlist of each drawn block it uses (bitcell, precharge, comparator and column); the control, decoders, write drivers and ladder are schematics. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Checkerboard and inverse, whole macro (function_typical, checkerboard) | 512 bits | 512 bits | every corner | met |
-| Read access (access_time) | at most 4.0 ns | 2.66 ns | ss_cold | met |
-| Read energy (read_energy) | at most 4 pJ | 4.68 pJ | tt | unmet, pending |
-| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 242 mV, 40 samples | ss_cold | met |
+| Read access (access_time) | at most 4.0 ns | 2.35 ns | ss_cold | met |
+| Read energy (read_energy) | at most 4 pJ | 4.72 pJ | tt | unmet, pending with three recorded attempts |
+| Sense margin, mean - 3 sigma (sense_margin) | at least 60 mV | 208 mV, 40 samples | ss_cold | met |
 | Hold margin, mean - 4 sigma | at least 150 mV | 358 mV, 40 samples | ff_hot at 1.08 V, 105 C | met |
 | Write margin, mean - 4 sigma | at least 100 mV | 221 mV, 40 samples | ss_cold | met |
-| Write-port margin (own row) | above 0 mV | 156 mV | fs_hot | met |
-| REF settling (own row) | at most 40 ns | 37.5 ns | ss_cold | met |
-| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 18.1 to 23.5 mV | every corner | met |
+| Write-port margin (own row) | above 0 mV | 178 mV | fs_hot | met |
+| REF settling (own row) | at most 40 ns | 38.1 ns | ss_cold | met |
+| Hysteresis at VHI and VLO (hysteresis) | 15 to 50 mV | 17.9 to 21.9 mV | every corner | met |
 | Residual kick (own row) | within 5 mV | 0.5 to 4.8 mV | every corner | met |
-| Window results (window) | 64 | 48 (decisions at VLO reach Q late) | ss_cold | unmet, pending; 64 at the other corners |
-| Window results under mismatch (window_mismatch) | 64 in every sample | 48 in every sample | ss_cold | unmet, pending |
-| REF at the window reads (own row) | within 3 mV | -8.2 mV | ff_hot | unmet, pending |
-| Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0, sample match | 0 errors, match, 2 reads, within 5% | clean, match, 2 reads, STROBE to Q 1.10 ns, -3.4% | tt, ss_cold, ff_hot | met |
+| Window results (window) | 64 | 64 | every corner | met |
+| Window results under mismatch (window_mismatch) | 64 in every sample | 64 in every sample | ss_cold | met |
+| REF at the window reads (own row) | within 3 mV | +1.87 mV | ff_hot | met |
+| REF under whole-word data (own row) | within 3 mV | +1.84 mV | ff_hot (run at ss_cold and ff_hot) | met |
+| Drawn column (column.toml): DRC, LVS, extraction, read of 1 and 0, sample match | 0 errors, match, 2 reads, within 5% | clean, match, 2 reads, STROBE to Q 0.94 ns, -3.2% | tt, ss_cold, ff_hot | met |
+| Comparator wiring on the nets that switch every read / on the others (stretch, column.toml) | 1.5 fF / 4 fF aimed at | 7.3 fF (d2) / 6.0 fF (hold1) | extraction | missed, pending |
 | Model agreement, vmin, sequencer | | | | not built, listed in `signoff/pending` |
+| Planted write-port fault (bitcell_tied_pulldown) | caught | no value at ff_hot and fs_hot | | pending |
 
 The crossings outside the locked corners (slow and hot at 1.08 V, fast and cold at 1.32 V, fs and hot at 1.32 V, and passives against the transistors) are in `doc/crossings.rst`, from `make crossings` on the tree of commit f198d97; every row met there.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/esswin.toml` includes the locked limits `signoff/esswin.limits.toml`, lists the leaf blocks, takes the layout of every drawn block and holds every bench. `signoff/column.toml`, of kind analog, judges the drawn column alone: DRC in the kit's deck, LVS, extraction and one read row. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/esswin.toml` includes the locked limits `signoff/esswin.limits.toml`, lists the leaf blocks, takes the layout of every drawn block and holds every bench. `signoff/column.toml`, of kind analog, judges the drawn column alone: DRC in the kit's deck, LVS, extraction, its read rows and the sampling capacitor's match, and prints the comparator's wiring net by net. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line is SIGNOFF OPEN.
 
 ## Use
 
@@ -71,7 +74,7 @@ make check
 | `make column` | draws the column, runs its DRC, LVS and extraction and repeats a read of 1 and of 0 on the extracted netlist (`signoff run signoff/column.toml`) |
 | `make crossings` | runs the shortest benches at the corner crossings; results in `build/crossings/summary.txt` |
 | `make test` | unit tests of the measurements |
-| `make vectors` | rewrites the read, access and sense benches' input sources |
+| `make vectors` | rewrites the read, access, sense and REF-under-data benches' input sources |
 | `make model`, `make seq` | not built yet; they exit with an error |
 
 CORNER takes tt, ss, ff, sf, fs or a corner's full name. VDD and TEMP default to the corner's own and must lie within 1.08 to 1.32 V and -40 to 105 C. A wrong corner, supply, temperature or seed count stops with an error.
