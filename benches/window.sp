@@ -18,7 +18,7 @@ xp level clk rbl vdd sg13_lv_pmos w=0.5u l=0.13u
 * PVAL reach the comparators directly and the ladder needs no clock to settle.
 * each read follows its preset by 30 ns, as the sequencer's wait follows its one
 * preset: a preset flips the hold gates of all 16 comparators, which draw their
-* charge from REF and pull it 8 mV down for several ns
+* charge from REFS, the steering string's copy of the tap
 VCLK clk 0 pwl(0 0 79.95n 0 80.05n {vdd} 82.45n {vdd} 82.55n 0 119.95n 0 120.05n {vdd} 122.45n {vdd} 122.55n 0 159.95n 0 160.05n {vdd} 162.45n {vdd} 162.55n 0 199.95n 0 200.05n {vdd} 202.45n {vdd} 202.55n 0 299.95n 0 300.05n {vdd} 302.45n {vdd} 302.55n 0 339.95n 0 340.05n {vdd} 342.45n {vdd} 342.55n 0 379.95n 0 380.05n {vdd} 382.45n {vdd} 382.55n 0 419.95n 0 420.05n {vdd} 422.45n {vdd} 422.55n 0)
 * an ideal clock: the bench inverters on this net stopped with too small a time
 * step during the supply ramp in 1 or 2 of 40 samples at ss_cold, with either

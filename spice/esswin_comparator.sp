@@ -41,11 +41,11 @@ xresetd2 d2 STROBE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * hysteresis pair, on only in test mode
 * the strobe device keeps the held side's channel off d1 and d2 during reset;
 * hung there, its capacitance outweighs its current and the hysteresis turns negative.
-* the device on the hold gate, which swings to REF, is as long as the strobe device,
-* so h follows the input pair's overdrive: 18 to 27 mV from VHI at ss_cold to VLO.
+* the device on the hold gate, which swings to REFS, is as long as the strobe device,
+* so h follows the input pair's overdrive: 18 to 22 mV over the corners at VHI and VLO.
 * with the strobe device setting the current alone, h reached 34 mV at VLO.
 * both stay 0.15u wide: at 0.3u the same h needs four times the gate area on
-* STROBE or on the hold gates, which charge from REF
+* STROBE or on the hold gates, which charge from REFS
 xhgate1 d1 STROBE hyst1 VSS sg13_lv_nmos w=0.15u l=0.9u
 xhyst1 hyst1 hold1 VSS VSS sg13_lv_nmos w=0.15u l=0.8u
 xhgate2 d2 STROBE hyst2 VSS sg13_lv_nmos w=0.15u l=0.9u

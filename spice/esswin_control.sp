@@ -83,8 +83,9 @@ XMN_WP3 WPH wph_b VSS VSS sg13_lv_nmos w=2u l=0.13u
 * precharge off from the read phase until the read replica has fallen
 * one stage from rph_b against the wordline's five, so the precharge is off
 * before any read wordline rises, and it returns only once the wordline is
-* down. the pmos lifts 0.5 pF (16 precharge and sampling gates with the
-* drawn column's wiring) to 90% 0.38 ns after CLK at ss_cold
+* down. the pmos was sized for 0.5 pF on the first drawing; the compact
+* columns put about 0.22 pF on PCHB (12.4 fF a column and 30 fF of wire).
+* halving it with the strobe's rise path saved 0.05 pJ a read and was not kept
 XMP_PC1 PCHB rph_b VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
 XMP_PC2 PCHB read_replica_b VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMN_PC1 PCHB rph_b pc_stack VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -156,8 +157,10 @@ XMP_SG4 strobe_mb strobe_m VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMN_SG4 strobe_mb strobe_m VSS VSS sg13_lv_nmos w=3u l=0.13u
 XMP_SG5 STROBE strobe_mb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
 XMN_SG5 STROBE strobe_mb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-* strobe clocks 16 comparators, 0.5 pF with the drawn column's wiring.
-* the rise path is widened; the fall path keeps its first sizes, because a
-* slower reset spread the trip points of the sense bench at ss_cold
+* strobe clocks 16 comparators, 0.5 pF on the first drawing and about 0.24 pF
+* on the compact columns (13.2 fF a column and 30 fF of wire). the rise path is
+* widened and kept so: halved, it moved the sense trip point 84 mV at ss_cold.
+* the fall path keeps its first sizes, because a slower reset spread the trip
+* points of the sense bench at ss_cold
 
 .ends
