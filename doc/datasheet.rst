@@ -362,6 +362,8 @@ run (from the times of each run's command file and log), which took 45 minutes i
 the plan's limit is 40 and the aim 30). The spec check of
 ``signoff/esswin.toml`` alone took 2538 s for 313 minutes of runs; runs alone
 on the machine are faster, so the runs contend for more than the cores.
+A second run on a clean clone of commit a7bd20a, which changes only comments,
+gave the same figures in 39 minutes (2362 s, 282 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
