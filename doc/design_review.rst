@@ -83,7 +83,7 @@ schematic, or the CI run of ``signoff run``.
        wait from the slowest corner with 50% margin.
      - Settle bench at every corner, held by the row ``settle_time``. Result:
        31.9 to 35.1 ns (ss_cold) against the 40 ns limit and the sequencer's
-       60 ns wait, 52 to 76 uA (CI run of 8878249).
+       60 ns wait, 52 to 76 uA (CI run of 8878249). Latest (CI run of a7bd20a, whose figures equal those of 112b29d): 30.6 to 38.1 ns (ss_cold) and 118 to 171 uA in test mode.
    * - DR-9
      - low
      - PVAL falling before PRESET forces the latch to the old value.
@@ -121,7 +121,7 @@ schematic, or the CI run of ``signoff run``.
        write-idle enable stays high through reads. Comparator latch and Q
        driver resized.
      - Read bench ``energy_pj`` at tt; split by block from a run with each
-       block on its own supply, in the datasheet. Result: 6.13 pJ at tt on the drawn columns in the CI run of 8878249, unmet and pending after three recorded attempts (two comparator drawings, 254 to 200 fF of wiring, and the control cut from 2.30 to 2.13 pJ); about 3.7 pJ on schematics without wiring. The read bench now feeds each block from its own supply: columns 3.65 pJ, control 1.68 pJ, ladder 0.37 pJ, read decoder 0.36 pJ, write drivers 0.07 pJ, write decoder 0.01 pJ (same run), in the datasheet.
+       block on its own supply, in the datasheet. Result: 6.13 pJ at tt on the drawn columns in the CI run of 8878249, unmet and pending after three recorded attempts (two comparator drawings, 254 to 200 fF of wiring, and the control cut from 2.30 to 2.13 pJ); about 3.7 pJ on schematics without wiring. The read bench now feeds each block from its own supply: columns 3.65 pJ, control 1.68 pJ, ladder 0.37 pJ, read decoder 0.36 pJ, write drivers 0.07 pJ, write decoder 0.01 pJ (same run), in the datasheet. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): 4.72 pJ at tt on the compact drawn columns, unmet; see FR-11.
    * - FR-2
      - high
      - The sense bench did not deliver its levels, and 20 of 40 samples gave
@@ -131,55 +131,55 @@ schematic, or the CI run of ``signoff run``.
        read until 0.15 ns before STROBE, read 0.1 ns before STROBE, a coarse
        sweep of 16 mV steps and a fine one of 2 mV steps that starts 40 mV
        below the trip estimate.
-     - Sense bench, ``level_error_mv`` printed. Result: every one of the 40 samples at ss_cold gives a figure in the CI run of 8878249, mean - 3 sigma 218.1 mV; fine levels within 0.9 mV of target (coarse sweep 2.9 to 5.7 mV). Two samples had given none in the run of d66e0b9, because the coarse sweep stopped 21 mV above the sampled reference while their trip points lay 38 and 41 mV above it; the coarse sweep now runs from 100 mV below VSENSE to 76 mV above it.
+     - Sense bench, ``level_error_mv`` printed. Result: every one of the 40 samples at ss_cold gives a figure in the CI run of 8878249, mean - 3 sigma 218.1 mV; fine levels within 0.9 mV of target (coarse sweep 2.9 to 5.7 mV). Two samples had given none in the run of d66e0b9, because the coarse sweep stopped 21 mV above the sampled reference while their trip points lay 38 and 41 mV above it; the coarse sweep now runs from 100 mV below VSENSE to 76 mV above it. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): every one of 40 samples at ss_cold gives a figure, mean - 3 sigma 208.0 mV with the true PCHB and STROBE loads; fine levels within -0.6 to +1.6 mV of target (coarse sweep 3.9 to 7.6 mV).
    * - FR-3
      - high
      - Offset sigma 8.85 mV at ss_cold, and the 50 mV window levels only 3.4
        sigma from the upper threshold at ff_hot.
      - Larger input pair and latch devices sized for matching.
      - Hysteresis and window benches at five corners, window over 40 samples
-       at ss_cold. Result: offset sigma 4.70 mV at ss_cold over 40 seeds, from a run of the comparator alone outside the benches, before the latch nmos grew to 3.6/0.3 um, because at VHI in test mode their mismatch counts nearly fully at the input. window_mismatch gives 64 in all 40 samples at ss_cold (CI run of 8878249), and 64 in all 40 at ff_hot outside the specification's rows (signoff sim on the benches of bffcf84). On the drawn column in the sense bench the trip point spreads with 15.7 mV sigma over 40 samples at ss_cold (same CI run), which holds the keeper lifting the floating bitline during a decision of over a nanosecond; this is not the 6 mV aimed at, and the window bench, whose bitlines carry no keeper, does not see it.
+       at ss_cold. Result: offset sigma 4.70 mV at ss_cold over 40 seeds, from a run of the comparator alone outside the benches, before the latch nmos grew to 3.6/0.3 um, because at VHI in test mode their mismatch counts nearly fully at the input. window_mismatch gives 64 in all 40 samples at ss_cold (CI run of 8878249), and 64 in all 40 at ff_hot outside the specification's rows (signoff sim on the benches of bffcf84). On the drawn column in the sense bench the trip point spreads with 15.7 mV sigma over 40 samples at ss_cold (same CI run), which holds the keeper lifting the floating bitline during a decision of over a nanosecond; this is not the 6 mV aimed at, and the window bench, whose bitlines carry no keeper, does not see it. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): window_mismatch 64 in all 40 samples at ss_cold on the extracted comparator, worst margins 20.6 to 26.1 mV; the sense bench's trip point spreads with 12.7 mV sigma over the same 40 samples.
    * - FR-4
      - medium
      - The held decision moved the sense trip point by 2 to 6 mV.
      - x1 and x2 see a load that does not follow the held state.
      - Hysteresis bench prints the trip point after each preset with TM low.
-       Result: 0.45 mV at worst (ss_cold), 0.13 mV or less at the other four corners (CI run of 8878249).
+       Result: 0.45 mV at worst (ss_cold), 0.13 mV or less at the other four corners (CI run of 8878249). Latest (CI run of a7bd20a, whose figures equal those of 112b29d): on the extracted comparator 1.10 mV at ss_cold, 0.51 at ff_hot, 0.39 at fs_hot and 0.03 mV or less at tt and sf_cold.
    * - FR-5
      - medium
      - The sampled reference followed RBL down by 16 to 26 mV before STROBE
        in a read of 0.
      - The tail node is held at VDD before STROBE.
      - Sense bench prints ``sample_one_mv`` and ``sample_zero_mv`` (sampled
-       reference less REF 0.1 ns before STROBE). Result: within 0.9 mV on the schematic comparator at five corners (hysteresis bench, CI run of 8878249). On the drawn column at ss_cold the sampled reference sits 1.1 to 3.3 mV below REF before STROBE over 40 samples (sense bench, same run), once over the 3 mV aim. Open.
+       reference less REF 0.1 ns before STROBE). Result: within 0.9 mV on the schematic comparator at five corners (hysteresis bench, CI run of 8878249). On the drawn column at ss_cold the sampled reference sits 1.1 to 3.3 mV below REF before STROBE over 40 samples (sense bench, same run), once over the 3 mV aim. Open. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): in the sense bench at ss_cold over 40 samples the sampled reference sits 0.05 to 1.2 mV above REF in the read of 0 and 6.4 to 7.0 mV above it in the read of 1, over the 3 mV aim; the hysteresis bench gives -1.9 to -0.7 and 5.4 to 6.2 mV at five corners. Open.
    * - FR-6
      - medium
      - x1 and x2 stalled near VDD/2 for 1.0 to 1.6 ns at ss_cold.
      - More regeneration gain and less load on x1 and x2.
-     - Hysteresis bench prints the decision time at 2 mV. Result: 0.73 ns at ss_cold, 0.40 to 0.61 ns elsewhere, on the schematic (CI run of 8878249), over the 0.6 ns aim since the latch nmos grew for matching; STROBE to Q on the drawn column is 1.62 ns at ss_cold (column.toml in the same run). At ss_cold the strobe pulls both inputs down by about 230 mV: the tail node, held at VDD before STROBE for FR-5, falls through the input pair's gate capacitance, which leaves the pair little overdrive. A tail held nearer its working level is the next change to try. Open.
+     - Hysteresis bench prints the decision time at 2 mV. Result: 0.73 ns at ss_cold, 0.40 to 0.61 ns elsewhere, on the schematic (CI run of 8878249), over the 0.6 ns aim since the latch nmos grew for matching; STROBE to Q on the drawn column is 1.62 ns at ss_cold (column.toml in the same run). At ss_cold the strobe pulls both inputs down by about 230 mV: the tail node, held at VDD before STROBE for FR-5, falls through the input pair's gate capacitance, which leaves the pair little overdrive. A tail held nearer its working level is the next change to try. Open. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): decision at 2 mV 0.47 to 0.92 ns (ss_cold) on the extracted comparator, and STROBE to Q on the drawn column 0.94 ns at ss_cold after the set and rst inverters and the latch's pull-downs were resized (FR-13). Open.
    * - FR-7
      - medium
      - The hysteresis sweep started too near the trip point, before REF had
        settled, and gave no figure at ss_cold.
      - Sweeps start 40 mV away, after REF has settled.
-     - Hysteresis row at five corners. Result: 19.9 to 26.3 mV at five corners, every sweep starting 34 to 39 mV from its trip point (CI run of 8878249). The run of d66e0b9 gave no figure at ff_hot: its bitline carried 22.3 fF against 24.4 fF of schematic sampled reference once the trim gate had grown, which put every trip point 9 to 17 mV high; the bench's bitline now matches it.
+     - Hysteresis row at five corners. Result: 19.9 to 26.3 mV at five corners, every sweep starting 34 to 39 mV from its trip point (CI run of 8878249). The run of d66e0b9 gave no figure at ff_hot: its bitline carried 22.3 fF against 24.4 fF of schematic sampled reference once the trim gate had grown, which put every trip point 9 to 17 mV high; the bench's bitline now matches it. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): 17.9 to 21.9 mV at five corners on the extracted comparator, every sweep starting 31 to 35 mV from its trip point.
    * - FR-8
      - medium
      - A window bench whose switch lets go before STROBE sees the keeper's
        ramp, not the forced level.
      - Each level printed beside its two bits, within 2 mV of its target.
-     - Window bench at five corners and 40 samples at ss_cold. Result: 64 of 64 at five corners, worst margins 26.9 to 28.5 mV, every level within 1.6 mV of its target, and 64 in all 40 samples at ss_cold, worst margins 22.7 to 26.7 mV (CI run of 8878249). The bench clock comes from ideal sources, because its inverters stopped in the supply ramp, and its bitline loads match the schematic sampled reference.
+     - Window bench at five corners and 40 samples at ss_cold. Result: 64 of 64 at five corners, worst margins 26.9 to 28.5 mV, every level within 1.6 mV of its target, and 64 in all 40 samples at ss_cold, worst margins 22.7 to 26.7 mV (CI run of 8878249). The bench clock comes from ideal sources, because its inverters stopped in the supply ramp, and its bitline loads match the schematic sampled reference. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): on the extracted comparator, 64 of 64 at five corners with worst margins 24.3 to 27.4 mV and every level within 2.2 mV of its target, and 64 in all 40 samples at ss_cold.
    * - FR-9
      - low
      - The common-mode kick is 200 to 280 mV; its differential part is 4 to
        5 mV near the trip point.
      - None needed.
-     - Sense bench prints ``kick_mv`` near the trip point. Result: -0.5 to +5.2 mV in the hysteresis bench (schematic comparator, CI run of 8878249); -33 to +22 mV in the sense bench on the drawn column, which holds the keeper lifting the floating bitline.
+     - Sense bench prints ``kick_mv`` near the trip point. Result: -0.5 to +5.2 mV in the hysteresis bench (schematic comparator, CI run of 8878249); -33 to +22 mV in the sense bench on the drawn column, which holds the keeper lifting the floating bitline. Latest (CI run of a7bd20a, whose figures equal those of 112b29d): 0.5 to 4.8 mV in the hysteresis bench on the extracted comparator; -35.5 to +19.8 mV in the sense bench over 40 samples at ss_cold.
    * - FR-10
      - low
      - STROBE comes 0.3 to 0.4 ns after the read-0 bitline has its swing.
      - None now; a replica-bitline strobe is later work.
-     - Access bench at five corners. Result: 1.37 to 3.16 ns over five corners on the drawn column, with the other columns' loads on the control's nets (CI run of 8878249).
+     - Access bench at five corners. Result: 1.37 to 3.16 ns over five corners on the drawn column, with the other columns' loads on the control's nets (CI run of 8878249). Latest (CI run of a7bd20a, whose figures equal those of 112b29d): 1.04 to 2.35 ns (ss_cold), with the compact columns' 12.4 and 13.2 fF a column on PCHB and STROBE.
    * - FR-11
      - high
      - Read energy 6.13 pJ at tt on the row-and-track drawing, 2.27 pJ of it

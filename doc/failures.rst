@@ -537,3 +537,13 @@ that edge (the halved STROBE driver above moved it 84 mV). With 216 and 228 fF
 the sense margin at ss_cold over 40 samples is 208.0 mV at mean - 3 sigma
 (242.0 mV before), and every sample gives a figure; the access bench gives
 2.35 ns at ss_cold (signoff sim, sense and access at ss_cold).
+
+Window bench driver stopped in the supply ramp
+----------------------------------------------
+
+In the window bench under mismatch at ss_cold, one sample of 40 stopped at
+2 ns with too small a time step on the RE net, whose bench driver ramps up
+with the supply, so window_mismatch had no value (signoff sim, window at
+ss_cold). The bench's clock had met the same stop before and comes from an
+ideal source; RE now does too. The sample, rerun with an ideal RE, gives 64,
+and the CI runs of 112b29d and a7bd20a give 64 in all 40 samples.
