@@ -26,21 +26,27 @@ def address(pins, prefix, row, inverted):
         pins.setdefault(f"{prefix}{bit}", []).append((value, 1 - value if inverted else value))
 
 
-def read_levels():
+def read_write_levels(cycles, held):
+    """Pins of a schedule of reads and writes; held(cycle) keeps a cycle's
+    values outside the window, where the others are inverted."""
     pins = {}
-    for cycle in pattern.cycles():
-        final = cycle["phase"] == "final"
+    for cycle in cycles:
+        keep = held(cycle)
         read_row = cycle["read"][0] if cycle["read"] else 0
         write_row, word = cycle["write"] if cycle["write"] else (0, [0] * pattern.BITS)
         re = int(cycle["read"] is not None)
         we = int(cycle["write"] is not None)
-        pins.setdefault("RE", []).append((re, re if final else 1 - re))
-        pins.setdefault("WE", []).append((we, we if final else 1 - we))
-        address(pins, "RA", read_row, not final)
-        address(pins, "WA", write_row, not final)
+        pins.setdefault("RE", []).append((re, re if keep else 1 - re))
+        pins.setdefault("WE", []).append((we, we if keep else 1 - we))
+        address(pins, "RA", read_row, not keep)
+        address(pins, "WA", write_row, not keep)
         for bit in range(pattern.BITS):
-            pins.setdefault(f"D{bit}", []).append((word[bit], word[bit] if final else 1 - word[bit]))
+            pins.setdefault(f"D{bit}", []).append((word[bit], word[bit] if keep else 1 - word[bit]))
     return pins
+
+
+def read_levels():
+    return read_write_levels(pattern.cycles(), lambda cycle: cycle["phase"] == "final")
 
 
 def access_levels():
@@ -59,19 +65,7 @@ def access_levels():
 
 
 def ref_data_levels():
-    pins = {}
-    for cycle in pattern.ref_data_cycles():
-        read_row = cycle["read"][0] if cycle["read"] else 0
-        write_row, word = cycle["write"] if cycle["write"] else (0, [0] * pattern.BITS)
-        re = int(cycle["read"] is not None)
-        we = int(cycle["write"] is not None)
-        pins.setdefault("RE", []).append((re, 1 - re))
-        pins.setdefault("WE", []).append((we, 1 - we))
-        address(pins, "RA", read_row, True)
-        address(pins, "WA", write_row, True)
-        for bit in range(pattern.BITS):
-            pins.setdefault(f"D{bit}", []).append((word[bit], 1 - word[bit]))
-    return pins
+    return read_write_levels(pattern.ref_data_cycles(), lambda cycle: False)
 
 
 def sense_levels():

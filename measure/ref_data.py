@@ -1,14 +1,12 @@
 """REF-under-data bench figures: REF less the sense tap at each strobe, while
 every column reads whole words that flip between all 0 and all 1."""
 
-from measure import pattern, waves
+from measure import pattern, read, waves
 
 # REF is read this long before STROBE crosses half its swing, ahead of the kick
 LEAD = 0.1e-9
 # the sense tap: nine of the sense string's twelve equal segments below it
 SENSE_TAP = 9 / 12
-# Q is read this long after the clock edge, as in the read bench
-SAMPLE_AFTER_NS = 4.8
 
 
 def measure_ref_data(data):
@@ -32,7 +30,7 @@ def measure_ref_data(data):
         edge = pattern.ref_data_edge_ns(index) * 1e-9
         at = waves.crossing(time, strobe, half, "rise", after=edge, before=edge + pattern.PERIOD_NS * 1e-9)
         errors.append(waves.value_at(time, ref, at - LEAD) - SENSE_TAP * vdd)
-        sample = edge + SAMPLE_AFTER_NS * 1e-9
+        sample = edge + read.SAMPLE_AFTER_NS * 1e-9
         word = cycle["read"][1]
         wrong += sum((waves.value_at(time, output, sample) > half) != bool(word[bit])
                      for bit, output in enumerate(outputs))

@@ -59,9 +59,11 @@ def figures(total, switching=SWITCHING):
     if missing:
         raise waves.MeasureError(f"no wiring on {', '.join(missing)}")
     others = [net for net in total if net not in switching and net not in SUPPLIES]
+    if not others:
+        raise waves.MeasureError("no wiring on any net outside the switching ones")
     result = {f"{net}_ff": total[net] for net in sorted(total) if net not in SUPPLIES}
     result["switching_max_ff"] = max(total[net] for net in switching)
-    result["other_max_ff"] = max(total[net] for net in others) if others else 0.0
+    result["other_max_ff"] = max(total[net] for net in others)
     return result
 
 
