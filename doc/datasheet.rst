@@ -48,7 +48,10 @@ Ports
      - in
      - while PRESET is high every decision latch and Q is forced to PVAL;
        PVAL is stable from one cycle before PRESET rises to one cycle after
-       it falls
+       it falls. A test-mode read comes at least 30 ns after PRESET falls:
+       the preset flips the hold gates of all 16 comparators at once, and
+       they draw their charge from REFS, so a read in the next cycle fails
+       the hysteresis row at VLO at ss_cold
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -274,6 +277,9 @@ change of the bitline less the sampled reference from STROBE to the decision,
 at the read nearest each trip point (own limit 5 mV). The decision at 2 mV is
 the time from STROBE until x1 and x2 are VDD/2 apart, 2 mV from the trip
 point; at ss_cold it is over the 0.6 ns aimed at (design review, FR-6).
+The table is for this one comparator on the ladder, whose REFS carries a
+sixteenth of the macro's hold gates; sixteen comparators preset together give
+less hysteresis at VLO at the cold corners.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +323,12 @@ with worst margins of 24.3 mV (ff_hot) to 27.4 mV (sf_cold) and every level
 within 2.2 mV of its target, and so does every one of the 40 mismatch samples
 at ss_cold. REF lies -0.12 to +1.87 mV from its tap at the window reads over
 the five corners (worst at ff_hot) and -1.25 to +1.39 mV over the 40 samples
-(own limit 3 mV). At VLO and ss_cold the input pair has little gate drive and
+(own limit 3 mV). The window rows hold for a bitline held at its level
+through the decision, as a cell's read current holds it against the
+precharge's keeper while the wordline stays up; the bench's bitlines float on
+their capacitors and carry no keeper. A bitline left floating with only the
+keeper on it rises during the decision and fails the rows (a level 50 mV below
+VLO reads in band). At VLO and ss_cold the input pair has little gate drive and
 the decision is slowest: one extracted comparator deciding 55 mV below VLO
 after a preset of 1 gives Q 1.29 ns after STROBE, inside the bench's 1.5 ns
 (an ngspice run of the extracted comparator alone with ideal STROBE and
