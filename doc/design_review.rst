@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had only the
 specification, the plan and the locked limits, and later by a second reading
 of the plan. The first cut was then reviewed on its own tree, with its
 netlists read, its CI run once and its read path, comparator and energy
-measured again (findings FR-1 to FR-10), and the drawn column of the second cut and its changed plan were reviewed likewise (FR-11 to FR-16, CR-1 to CR-6). Each finding below was worked through with a concrete case, and
+measured again (findings FR-1 to FR-10), and the drawn column of the second cut and its changed plan were reviewed likewise (FR-11 to FR-16, CR-1 to CR-5); CR-6 is on the datasheet's test-mode conditions, from simulations outside the project's benches, and the datasheet carries its fix. Each finding below was worked through with a concrete case, and
 the plan carries its fix. No limit was eased. The last column gives the test
 or run that covers the finding and its result so far. Figures name the run
 that made them: ``signoff sim signoff/esswin.toml BENCH --corner C`` on the
